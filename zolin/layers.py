@@ -1,0 +1,39 @@
+# ------------------------------------------------------------------------------
+# zolin/layers.py    SG13G2 GDS layer numbers
+# ------------------------------------------------------------------------------
+
+DRAWING = 0
+PIN = 2
+TEXT = 25
+
+# name: (layer, datatype)
+LAYERS = {
+    "Activ":      (1, 0),
+    "GatPoly":    (5, 0),
+    "Cont":       (6, 0),
+    "nSD":        (7, 0),
+    "Metal1":     (8, 0),
+    "pSD":        (14, 0),
+    "Metal2":     (10, 0),
+    "Via1":       (19, 0),
+    "Via2":       (29, 0),
+    "Metal3":     (30, 0),
+    "NWell":      (31, 0),
+    "Via3":       (49, 0),
+    "Metal4":     (50, 0),
+    "prBoundary": (189, 4),
+}
+
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+
+
+def layer(name):
+    return LAYERS[name]
+
+
+def pin(name):
+    return (LAYERS[name][0], PIN)
+
+
+def text(name):
+    return (LAYERS[name][0], TEXT)

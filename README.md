@@ -1,0 +1,49 @@
+# ZOLIN
+
+ZOLIN is a library of current-steering logic (CSL) slices for the IHP SG13G2
+process. A CSL slice draws a nearly constant supply current whatever its
+input does, so digital control columns can sit beside data converters
+without the supply spikes of static CMOS cells. Every slice is drawn by the
+project's own gdstk code on a common row template.
+
+## 1 Cells
+
+The library holds the following cells at present.
+
+| cell         | function | sites | notes                                          |
+|--------------|----------|-------|------------------------------------------------|
+| csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um in two fingers, Gv = 5          |
+| csl_tap      | none     | 8     | NWell and substrate ties, VBP decoupling, Metal4 VBP stripe |
+
+The template is described in doc/template.rst, and the open items are listed
+in signoff/pending.
+
+## 2 Requirements
+
+The following tools must be on the machine.
+
+| tool       | use                                                      |
+|------------|----------------------------------------------------------|
+| python3    | 3.11 or later, with venv                                 |
+| make       | build and test targets                                   |
+| signoff    | the project's sign-off command (DRC, LVS, extraction, LEF, abutment) |
+| IHP SG13G2 | the process kit under $PDK_ROOT (ihp-sg13g2)             |
+
+gdstk 1.0.2 and pytest come from PyPI and are installed into .venv by the
+Makefile. The rule-table test reads the kit's rule value file, so PDK_ROOT
+must be set.
+
+## 3 Commands
+
+Set up and build the library on a fresh machine:
+
+    make
+
+Run the tests:
+
+    make test
+
+`make signoff` builds and runs `signoff run signoff/zolin.toml`. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is on the pending list, and the library is not signed off.
+`make update-lef` copies the built LEF into lef/ after a layout change.
