@@ -138,3 +138,78 @@ that the part is not built yet.
      - Currents listed as the sum of both stages at the rated load.
      - delay bench on the clock buffers, datasheet
      - open
+
+2 Cases of the second review
+============================
+
+The second review worked four cases from the plan and the locked
+specification without simulating them. Each was run as the shortest
+ngspice deck that shows it, and the results, decks and corners are in
+``study/review2/results.rst``. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - S1
+     - high
+     - csl2cmos_x1 draws I with its input high and nothing with it low, so
+       32 restorers step the supply current with the data. The deck
+       ``restorer_tt.sp`` gives 14.25 µA per restorer at tt.
+     - csl2cmos_x1 gets a second M_P and M_I branch driven from A through
+       an x1 inverter, so one branch always conducts. Its static supply
+       current with A low and with A high must agree within 0.73 µA at tt,
+       the spread of an x1 inverter between its two states. The paired
+       restorer draws about 2I.
+     - a row on the static current difference, added with csl2cmos_x1
+     - open, not built
+   * - S2
+     - high
+     - The locked limits hold no electrical row and no -40 °C corner, so
+       SIGNOFF PASS could be printed for a library that misses NM_H at ss
+       and -40 °C.
+     - The project's configuration holds the electrical rows of the
+       specification (voh, swing, nm_h, nm_l, headroom, the four spike rows,
+       vbp_step and vbp_settle), each run at -40, 27 and 125 °C at both
+       locked corners. A row whose bench is missing fails, so no PASS is
+       possible until the benches exist and meet the rows.
+     - signoff spec, rows listed in signoff/pending until their benches land
+     - fixed, benches open
+   * - S3
+     - high
+     - A whole row switching one way steps VBP until the slow loop recovers,
+       and "settled" had no band. The deck ``kick_tt.sp`` gives 15.06 mV for
+       400 slices at 0.10 pF per slice, and ``kick_tap_tt.sp`` gives 26 mV
+       with the decoupling of csl_tap alone.
+     - Settled means within 7 mV of the final value. The vbp bench switches
+       every slice of the block one way. Without the loop, 0.31 pF of
+       decoupling per x1 slice keeps the step under 7 mV at tt, which is
+       about 2.7 times the 115 fF capacitor of one csl_tap for each slice.
+     - rows vbp_step and vbp_settle, vbp bench
+     - open, not built
+   * - S4
+     - medium
+     - The spike was limited only at the rated load. On the extracted
+       csl_inv_x1 at ss and -40 °C (``spike_layout_cold.sp``) the falling
+       edge at fan-out one is 0.55 I, while the rated load gives 0.41 I.
+       At 27 °C and 125 °C all spikes stay under 0.5 I.
+     - Spike rows at the rated load and at one x1 input with no wire, on
+       both edges and at -40, 27 and 125 °C. The drawn x1 stage misses the
+       fan-out one row at ss and -40 °C, which the design procedure of the
+       model must answer.
+     - rows spike_rise_rated, spike_fall_rated, spike_rise_fo1,
+       spike_fall_fo1, spike bench
+     - open, listed
+
+3 Other findings of the runs
+============================
+
+The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt
+and 27 °C and 6.28 µA at ss and 125 °C. The cell table of the plan assumes
+about 10 µA at tt. The current window is for the bias work to set.

@@ -1,0 +1,16 @@
+spike_ss: x1 supply current spike at rated load and fan-out one, ss 1.08 V 125 C
+* ------------------------------------------------------------------------------
+* spike_ss.sp    x1 supply spike, ss 125 C
+* ------------------------------------------------------------------------------
+
+.lib cornerMOSlv.lib mos_ss
+.include csl.inc
+
+.param vsupply = 1.08
+.param vhigh   = {k * vsupply}
+.param vlow    = 0.078
+.temp 125
+
+.include spike.inc
+
+.end
