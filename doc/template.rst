@@ -62,8 +62,10 @@ number of sites or mirrored lands its contacts on the same squares.
 =======
 
 The drawn cells are listed in the following table. The areas are signoff's
-lvs figures (``csl_inv_x1.area_um2`` and ``csl_tap.area_um2``) of the run
-``signoff run signoff/zolin.toml`` on the commit that added this datasheet.
+lvs figures (``csl_inv_x1.area_um2`` and ``csl_tap.area_um2``), which are the
+prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage of the
+2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. A [[goal]] in the
+sign-off configuration holds ``csl_inv_x1.area_um2`` to the budget below.
 
 ============  =====  =========  ===========  ==========================================
 cell          sites  width µm   area µm²     contents
@@ -75,6 +77,10 @@ csl_tap       8      3.84       24.19        ties, PMOS capacitor 4 µm / 2.54 �
 The budget for the x1 slice is 6 times the area of ``sg13g2_inv_1``
 (5.44 µm²), or 32.64 µm². The drawn ``csl_inv_x1`` is 30.24 µm², which is
 5.56 times ``sg13g2_inv_1`` and meets the budget with one site to spare.
+The bounding box of the cell is larger (33.17 µm²), because NWell reaches
+0.39 µm past the VDD edge and the VSS rail 0.22 µm past the lower edge. Both
+overhangs lie in the area that the neighbouring row shares, and the kit's
+area of 5.44 µm² is likewise its cell boundary.
 Its width is set by the PMOS row: two gates of 1 µm, two end strips and the
 shared drain strip, placed so that the drain strip lies on the Metal2 pitch
 at 2.88 µm.
