@@ -13,19 +13,21 @@ of each stage. The plan's budgets are stated for the 2-core CI host.
 1 Measured stage times
 ======================
 
-Two runs of ``.ci/run`` were made on fresh clones of main, with CI=true and
-an empty HOME, on a machine with 8 cores. The first ran on all 8 cores, and
+Two runs of ``.ci/run`` were made on fresh clones of main at the commit that
+added the second review cases, with CI=true and an empty HOME, on a machine
+with 8 cores. The first ran on all 8 cores, and
 the second was restricted to 2 cores with ``taskset -c 0,1``. The times are
-the stage lines that ``.ci/run`` printed, in seconds.
+the stage lines that ``.ci/run`` printed, in seconds, and the whole run is
+the wall time that ``time`` reported.
 
 =========  ==========  ==========  ================================
 stage      8 cores     2 cores     budget on 2 cores
 =========  ==========  ==========  ================================
-install    11          9           none stated
+install    13          11          none stated
 tests      0           1           pytest under 5 min
 build      1           0           build, extraction and characterisation under 12 min
-signoff    7           14          library configuration under 30 min
-whole run  18          24          under 60 min
+signoff    8           15          library configuration under 30 min
+whole run  22          27          under 60 min
 =========  ==========  ==========  ================================
 
 The install stage depends on the package registries more than on the core
