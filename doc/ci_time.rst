@@ -13,8 +13,8 @@ of each stage. The plan's budgets are stated for the 2-core CI host.
 1 Measured stage times
 ======================
 
-Two runs of ``.ci/run`` were made on fresh clones of main at the commit that
-added the second review cases, with CI=true and an empty HOME, on a machine
+Two runs of ``.ci/run`` were made on fresh clones of main after the second
+review cases landed, with CI=true and an empty HOME, on a machine
 with 8 cores. The first ran on all 8 cores, and
 the second was restricted to 2 cores with ``taskset -c 0,1``. The times are
 the stage lines that ``.ci/run`` printed, in seconds, and the whole run is

@@ -67,3 +67,36 @@ def test_sites_rejects_partial_site():
 
 def test_template_is_consistent():
     template.check()
+
+
+def test_one_finger_of_eight_um_fails():
+    with pytest.raises(ParameterError, match="template height"):
+        cells.csl_inv("bad", InverterSize(p_fingers=1))
+
+
+# -- template limits -----------------------------------------------------------
+@pytest.mark.parametrize("name, value, rule", [
+    ("PMOS_BOTTOM", 1.14 + 0.31 - 0.005, "NW.c"),
+    ("PSD_TOP", 5.50 + 0.30 - 0.005, "pSD.i"),
+    ("NWELL_TOP", 6.30 + 0.24 + 0.15 - 0.005, "NW.e"),
+    ("SUBSTRATE_TIE_Y", 0.08 + 0.07 + 0.03 + 0.155 - 0.005, "pSD.b"),
+    ("TAP_INTERVAL", 40.0 + 0.01, "LU.b"),
+    ("NMOS_BOTTOM", 0.30 - 0.16 - 0.005, "pSD.j"),
+])
+def test_template_just_past_a_rule_fails(monkeypatch, name, value, rule):
+    monkeypatch.setattr(template, name, value)
+    with pytest.raises(ValueError, match=rule):
+        template.check()
+
+
+@pytest.mark.parametrize("name, value", [
+    ("PMOS_BOTTOM", 1.14 + 0.31),
+    ("PSD_TOP", 5.50 + 0.30),
+    ("NWELL_TOP", 6.30 + 0.24 + 0.15),
+    ("SUBSTRATE_TIE_Y", 0.08 + 0.07 + 0.03 + 0.155),
+    ("TAP_INTERVAL", 40.0),
+    ("NMOS_BOTTOM", 0.30 - 0.16),
+])
+def test_template_at_a_rule_passes(monkeypatch, name, value):
+    monkeypatch.setattr(template, name, value)
+    template.check()

@@ -65,11 +65,11 @@ def sites(width):
 def check():
     """Raise if the template itself breaks a rule it depends on."""
     faults = []
-    if PMOS_BOTTOM - NWELL_Y < rules.value("NW.c"):
+    if PMOS_BOTTOM - NWELL_Y < rules.value("NW.c") - 1e-9:
         faults.append("NW.c: PMOS band too close to the NWell edge")
-    if PMOS_BOTTOM - PSD_Y < rules.value("pSD.i"):
+    if PMOS_BOTTOM - PSD_Y < rules.value("pSD.i") - 1e-9:
         faults.append("pSD.i: PMOS gate too close to the pSD edge")
-    if PSD_TOP - PMOS_TOP < rules.value("pSD.i"):
+    if PSD_TOP - PMOS_TOP < rules.value("pSD.i") - 1e-9:
         faults.append("pSD.i: PMOS gate too close to the pSD top")
     if NWELL_TOP - HEIGHT < rules.value("NW.e") + 0.15 - 1e-9:
         faults.append("NW.e: NWell does not enclose the rail tie")
@@ -81,7 +81,7 @@ def check():
     if 2 * tie_psd < rules.value("pSD.b") - 1e-9:
         faults.append("pSD.b: substrate tie pSD too close to the mirrored "
                       "tap's")
-    if TAP_INTERVAL / 2 > rules.value("LU.b"):
+    if TAP_INTERVAL / 2 > rules.value("LU.b") + 1e-9:
         faults.append("LU.b: tap interval too long for the latch-up rule")
     if faults:
         raise ValueError("; ".join(faults))
