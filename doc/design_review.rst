@@ -6,8 +6,8 @@
 ZOLIN design review
 ====================
 
-The plan was reviewed before any layout, and its findings R1 to R15 are
-carried here with the test or run that covers each. A second review of the
+The design review of the plan lists findings R1 to R15, which are carried
+here with the test or run that covers each. A second review of the
 plan added the cases S1 to S4, which were checked by short ngspice runs in
 ``study/review2``. A row marked open is not covered yet, and its item stands
 in ``signoff/pending``.
