@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * csl_inv_x1.cdl    CSL inverter, drive 1
 * ------------------------------------------------------------------------------
-.SUBCKT csl_inv_x1 A Y VDD VSS VBP
-*.PININFO A:I Y:O VDD:B VSS:B VBP:B
-MP Y VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+.SUBCKT csl_inv_x1 A Y VDD VSS VBP VBC
+*.PININFO A:I Y:O VDD:B VSS:B VBP:B VBC:B
+MP X VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
+MC Y VBC X VDD sg13_lv_pmos w=2u l=0.13u ng=2
 ML Y A VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 MD Y Y VSS VSS sg13_lv_nmos w=0.5u l=2.5u ng=1
 .ENDS

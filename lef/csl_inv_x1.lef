@@ -15,7 +15,7 @@ MACRO csl_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.83 0.835 1.09 2.94 ;
+        RECT 0.83 0.835 1.09 1.34 ;
     END
   END A
   PIN Y
@@ -24,10 +24,19 @@ MACRO csl_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 1.3 0.44 1.5 1.145 ;
-        RECT 1.3 0.835 3.035 1.145 ;
-        RECT 2.75 0.835 3.01 5.365 ;
+        RECT 1.3 0.835 4.165 1.145 ;
+        RECT 3.905 0.835 4.165 2.47 ;
     END
   END Y
+  PIN VBC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.05 4.8 5.35 ;
+    END
+  END VBC
   PIN VBP
     DIRECTION INOUT ;
     USE POWER ;
@@ -44,8 +53,8 @@ MACRO csl_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 6.08 4.8 6.52 ;
-        RECT 1.4 1.665 1.6 6.18 ;
-        RECT 4.16 1.665 4.36 6.18 ;
+        RECT 0.155 1.665 0.355 6.18 ;
+        RECT 2.915 2.025 3.115 6.18 ;
     END
   END VDD
   PIN VSS
@@ -61,7 +70,13 @@ MACRO csl_inv_x1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 2.725 5.565 3.035 5.875 ;
+      RECT 1.48 5.565 1.79 5.875 ;
+      RECT 1.535 1.52 1.735 5.28 ;
+      RECT 1.535 1.52 3.625 1.72 ;
+      RECT 3.425 1.52 3.625 2.85 ;
+      RECT 3.425 2.65 4.645 2.85 ;
+      RECT 3.88 5.045 4.19 5.355 ;
+      RECT 4.445 1.52 4.645 2.85 ;
   END
 END csl_inv_x1
 

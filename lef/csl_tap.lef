@@ -7,18 +7,29 @@ MACRO csl_tap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN csl_tap 0 0 ;
-  SIZE 3.84 BY 6.3 ;
-  SYMMETRY X Y ;
+  SIZE 4.8 BY 6.3 ;
+  SYMMETRY X ;
   SITE zolin_site ;
+  PIN VBC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.05 4.8 5.35 ;
+      LAYER Metal4 ;
+        RECT 2.99 0 3.25 6.3 ;
+    END
+  END VBC
   PIN VBP
     DIRECTION INOUT ;
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 5.57 3.84 5.87 ;
+        RECT 0 5.57 4.8 5.87 ;
       LAYER Metal4 ;
-        RECT 1.61 0 2.23 6.3 ;
+        RECT 1.55 0 1.81 6.3 ;
     END
   END VBP
   PIN VDD
@@ -27,9 +38,11 @@ MACRO csl_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.08 3.84 6.52 ;
-        RECT 0.36 1.665 0.56 6.18 ;
-        RECT 3.28 1.665 3.48 6.18 ;
+        RECT 0 6.08 4.8 6.52 ;
+        RECT 0.36 1.58 0.56 6.18 ;
+        RECT 2.34 1.58 2.54 6.18 ;
+        RECT 2.85 1.665 3.05 6.18 ;
+        RECT 4.24 1.665 4.44 6.18 ;
     END
   END VDD
   PIN VSS
@@ -38,15 +51,17 @@ MACRO csl_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 3.84 0.22 ;
-        RECT 0.26 0 3.58 0.47 ;
+        RECT 0 -0.22 4.8 0.22 ;
+        RECT 0.395 0 4.395 0.47 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.745 5.565 1.055 5.875 ;
+      RECT 1.295 5.045 1.605 5.355 ;
+      RECT 3.49 5.565 3.8 5.875 ;
     LAYER Metal3 ;
-      RECT 1.57 5.57 2.27 5.87 ;
+      RECT 1.33 5.37 2.03 6.07 ;
+      RECT 2.77 4.85 3.47 5.55 ;
   END
 END csl_tap
 

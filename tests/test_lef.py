@@ -6,50 +6,76 @@ import gdstk
 import pytest
 
 from zolin import cells, layers, lef
+from zolin.drawing import PORT_PROPERTY
 from zolin.lef import LefError
 
 
 def macro_of(name):
-    return lef.macro(cells.LIBRARY[name](name))
+    entry = cells.LIBRARY[name]
+    return lef.macro(entry.draw(name), entry.symmetry)
+
+
+def pin_block(text, net):
+    return text[text.index(f"PIN {net}\n"):text.index(f"END {net}\n")]
 
 
 def test_inverter_pins_and_size():
     text = macro_of("csl_inv_x1")
     assert "SIZE 4.8 BY 6.3 ;" in text
     assert "SITE zolin_site ;" in text
-    for pin in ("A", "Y", "VDD", "VSS", "VBP"):
+    for pin in ("A", "Y", "VDD", "VSS", "VBP", "VBC"):
         assert f"  PIN {pin}\n" in text
 
 
-def test_vbp_is_abutting_power():
+def test_directions_come_from_the_labels():
     text = macro_of("csl_inv_x1")
-    block = text[text.index("PIN VBP"):text.index("END VBP")]
+    assert "DIRECTION INPUT ;" in pin_block(text, "A")
+    assert "DIRECTION OUTPUT ;" in pin_block(text, "Y")
+    assert "USE GROUND ;" in pin_block(text, "VSS")
+
+
+@pytest.mark.parametrize("net", ["VBP", "VBC"])
+def test_bias_lines_are_abutting_power(net):
+    block = pin_block(macro_of("csl_inv_x1"), net)
     assert "USE POWER ;" in block and "SHAPE ABUTMENT ;" in block
     assert "LAYER Metal2 ;" in block
 
 
-def test_tap_stripe_on_metal4():
-    text = macro_of("csl_tap")
-    block = text[text.index("PIN VBP"):text.index("END VBP")]
-    assert "LAYER Metal4 ;" in block
+@pytest.mark.parametrize("net", ["VBP", "VBC"])
+def test_tap_stripes_on_metal4(net):
+    assert "LAYER Metal4 ;" in pin_block(macro_of("csl_tap"), net)
 
 
-def broken_cell(boundaries=1, labels=((0.2, 0.2),)):
-    cell = gdstk.Cell("csl_inv_x1")
+def test_tap_is_not_flipped_about_y():
+    assert "SYMMETRY X ;" in macro_of("csl_tap")
+    assert "SYMMETRY X Y ;" in macro_of("csl_inv_x1")
+
+
+# -- broken cells --------------------------------------------------------------
+def broken_cell(boundaries=1, labels=((0.2, 0.2, "INPUT SIGNAL"),)):
+    cell = gdstk.Cell("nokit_inv")
     for _ in range(boundaries):
         cell.add(gdstk.rectangle((0, 0), (1, 1), *layers.layer("prBoundary")))
     layer, datatype = layers.pin("Metal1")
     cell.add(gdstk.rectangle((0.1, 0.1), (0.3, 0.3), layer=layer,
                              datatype=datatype))
     layer, texttype = layers.text("Metal1")
-    for origin in labels:
-        cell.add(gdstk.Label("A", origin, layer=layer, texttype=texttype))
+    for x, y, port in labels:
+        label = gdstk.Label("A", (x, y), layer=layer, texttype=texttype)
+        if port is not None:
+            label.set_gds_property(PORT_PROPERTY, port)
+        cell.add(label)
     return cell
+
+
+def test_broken_cell_helper_is_sound():
+    assert "PIN A" in lef.macro(broken_cell())
 
 
 def test_label_off_its_pin_fails():
     with pytest.raises(LefError, match="lies on no Metal1 pin"):
-        lef.macro(broken_cell(labels=((0.2, 0.2), (0.8, 0.8))))
+        lef.macro(broken_cell(labels=((0.2, 0.2, "INPUT SIGNAL"),
+                                      (0.8, 0.8, "INPUT SIGNAL"))))
 
 
 def test_pin_without_label_fails():
@@ -63,8 +89,15 @@ def test_boundary_count_other_than_one_fails(count):
         lef.macro(broken_cell(boundaries=count))
 
 
-def test_unknown_cell_fails():
-    cell = gdstk.Cell("nokit_inv")
-    cell.add(gdstk.rectangle((0, 0), (1, 1), *layers.layer("prBoundary")))
-    with pytest.raises(LefError, match="no port directions"):
-        lef.macro(cell)
+@pytest.mark.parametrize("port", [None, "", "INPUT", "SIDEWAYS SIGNAL",
+                                  "INPUT CLOCKED", "INOUT POWER ROUND",
+                                  "INOUT POWER ABUTMENT EXTRA"])
+def test_missing_or_garbled_port_property_fails(port):
+    with pytest.raises(LefError, match="port property"):
+        lef.macro(broken_cell(labels=((0.2, 0.2, port),)))
+
+
+def test_labels_that_disagree_fail():
+    with pytest.raises(LefError, match="disagree"):
+        lef.macro(broken_cell(labels=((0.2, 0.2, "INPUT SIGNAL"),
+                                      (0.25, 0.25, "OUTPUT SIGNAL"))))

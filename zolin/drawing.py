@@ -10,6 +10,9 @@ from zolin import layers, rules
 
 GRID = rules.value("grid")
 
+# GDS property on a port label that carries its LEF direction, use and shape
+PORT_PROPERTY = 1
+
 
 def snap(value):
     steps = value / GRID
@@ -19,10 +22,8 @@ def snap(value):
     return nearest * GRID
 
 
-def contact_count(span, size, space):
-    if span < size - 1e-9:
-        return 0
-    return int(math.floor((span - size) / (size + space) + 1e-9)) + 1
+def snap_up(value):
+    return round(math.ceil(value / GRID - 1e-6) * GRID, 6)
 
 
 class Drawing:
@@ -42,47 +43,20 @@ class Drawing:
         return (x0, y0, x1, y1)
 
     def pin(self, name, x0, y0, x1, y1):
-        self.rect(name, x0, y0, x1, y1)
+        box = self.rect(name, x0, y0, x1, y1)
         number, datatype = layers.pin(name)
-        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)),
-                                      (snap(x1), snap(y1)),
-                                      layer=number, datatype=datatype))
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], layer=number,
+                                      datatype=datatype))
+        return box
 
-    def label(self, name, net, x, y):
+    def label(self, name, net, x, y, port):
+        """Port label; port is its LEF 'DIRECTION USE [ABUTMENT]'."""
         number, datatype = layers.text(name)
-        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number,
-                                  texttype=datatype))
+        label = gdstk.Label(net, (snap(x), snap(y)), layer=number,
+                            texttype=datatype)
+        label.set_gds_property(PORT_PROPERTY, port)
+        self.cell.add(label)
 
     def square(self, name, x, y, size):
         half = size / 2
         return self.rect(name, x - half, y - half, x + half, y + half)
-
-    def contact_column(self, x, y0, y1):
-        """Cont squares centred on x, filling y0..y1; returns their span."""
-        size = rules.value("Cnt.a")
-        space = rules.value("Cnt.b")
-        count = contact_count(y1 - y0, size, space)
-        if count == 0:
-            raise ValueError(f"Cnt.a: no room for a contact between "
-                             f"{y0:.3f} and {y1:.3f} um")
-        used = count * size + (count - 1) * space
-        start = snap(y0 + math.floor((y1 - y0 - used) / 2 / GRID) * GRID)
-        for index in range(count):
-            bottom = start + index * (size + space)
-            self.rect("Cont", x - size / 2, bottom, x + size / 2,
-                      bottom + size)
-        return start, start + used
-
-    def contact_row(self, y, x0, x1):
-        size = rules.value("Cnt.a")
-        space = rules.value("Cnt.b")
-        count = contact_count(x1 - x0, size, space)
-        if count == 0:
-            raise ValueError(f"Cnt.a: no room for a contact between "
-                             f"{x0:.3f} and {x1:.3f} um")
-        used = count * size + (count - 1) * space
-        start = snap(x0 + math.floor((x1 - x0 - used) / 2 / GRID) * GRID)
-        for index in range(count):
-            left = start + index * (size + space)
-            self.rect("Cont", left, y - size / 2, left + size, y + size / 2)
-        return start, start + used

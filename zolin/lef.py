@@ -6,18 +6,10 @@ import gdstk
 
 from zolin import layers
 from zolin import template as t
+from zolin.drawing import PORT_PROPERTY
 
-# port: (direction, use, abutment shape)
-SUPPLY_PORTS = {
-    "VDD": ("INOUT", "POWER", True),
-    "VSS": ("INOUT", "GROUND", True),
-    "VBP": ("INOUT", "POWER", True),
-}
-
-SIGNAL_PORTS = {
-    "csl_inv_x1": {"A": "INPUT", "Y": "OUTPUT"},
-    "csl_tap": {},
-}
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+USES = ("SIGNAL", "POWER", "GROUND")
 
 HEADER = """VERSION 5.8 ;
 BUSBITCHARS "[]" ;
@@ -70,8 +62,19 @@ def _groups(rects):
     return list(groups.values())
 
 
+def _port(cell, label):
+    """Direction, use and abutment that the generator put on a label."""
+    value = label.get_gds_property(PORT_PROPERTY)
+    words = value.replace("\0", " ").split() if value else []
+    if len(words) not in (2, 3) or words[0] not in DIRECTIONS or \
+            words[1] not in USES or words[2:] not in ([], ["ABUTMENT"]):
+        raise LefError(f"{cell.name}: label {label.text} has no port property "
+                       f"of the form 'DIRECTION USE [ABUTMENT]' ({value!r})")
+    return words[0], words[1], len(words) == 3
+
+
 def read_cell(cell):
-    """Return size, pin rectangles by net and layer, and obstruction rects."""
+    """Return size, pins by net and layer, ports and obstruction rects."""
     boundary = [_rect_of(p) for p in cell.polygons
                 if (p.layer, p.datatype) == layers.layer("prBoundary")]
     if len(boundary) != 1:
@@ -82,7 +85,13 @@ def read_cell(cell):
         raise LefError(f"{cell.name}: prBoundary does not start at the origin")
 
     pins = {}
+    ports = {}
     obstructions = {}
+    for label in cell.labels:
+        port = _port(cell, label)
+        if ports.setdefault(label.text, port) != port:
+            raise LefError(f"{cell.name}: labels of {label.text} disagree on "
+                           "its direction or use")
     for metal in layers.METALS:
         drawn = [_rect_of(p) for p in cell.polygons
                  if (p.layer, p.datatype) == layers.layer(metal)]
@@ -106,28 +115,20 @@ def read_cell(cell):
         rest = [rect for rect in drawn if rect not in covered]
         if rest:
             obstructions[metal] = rest
-    return (x1, y1), pins, obstructions
+    return (x1, y1), pins, ports, obstructions
 
 
-def macro(cell):
-    (width, height), pins, obstructions = read_cell(cell)
-    signals = SIGNAL_PORTS.get(cell.name)
-    if signals is None:
-        raise LefError(f"{cell.name}: no port directions are known")
+def macro(cell, symmetry="X Y"):
+    (width, height), pins, ports, obstructions = read_cell(cell)
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",
              f"  SIZE {_number(width)} BY {_number(height)} ;",
-             "  SYMMETRY X Y ;",
+             f"  SYMMETRY {symmetry} ;",
              f"  SITE {t.SITE_NAME} ;"]
-    for net in sorted(pins, key=lambda n: (n in SUPPLY_PORTS, n)):
-        if net in SUPPLY_PORTS:
-            direction, use, abutment = SUPPLY_PORTS[net]
-        elif net in signals:
-            direction, use, abutment = signals[net], "SIGNAL", False
-        else:
-            raise LefError(f"{cell.name}: pin {net} has no direction")
+    for net in sorted(pins, key=lambda n: (ports[n][1] != "SIGNAL", n)):
+        direction, use, abutment = ports[net]
         lines += [f"  PIN {net}",
                   f"    DIRECTION {direction} ;",
                   f"    USE {use} ;"]
@@ -141,9 +142,6 @@ def macro(cell):
                     lines.append("        RECT " + " ".join(
                         _number(v) for v in rect) + " ;")
         lines += ["    END", f"  END {net}"]
-    missing = set(signals) - set(pins)
-    if missing:
-        raise LefError(f"{cell.name}: no pin shape for {sorted(missing)}")
     if obstructions:
         lines.append("  OBS")
         for metal in layers.METALS:
@@ -157,9 +155,10 @@ def macro(cell):
     return "\n".join(lines) + "\n"
 
 
-def cell_lef(cell):
+def cell_lef(cell, symmetry="X Y"):
     return (f"# {cell.name}.lef    written by zolin.lef from the generated "
-            "layout\n" + HEADER + "\n" + macro(cell) + "\nEND LIBRARY\n")
+            "layout\n" + HEADER + "\n" + macro(cell, symmetry)
+            + "\nEND LIBRARY\n")
 
 
 def site_lef():

@@ -11,17 +11,27 @@ METAL1_PITCH = 0.42
 METAL2_PITCH = 0.48
 
 # ------------------------------------------------------------------------------
-# Rails and bias line
+# Rails and bias lines
 # ------------------------------------------------------------------------------
 
 RAIL_WIDTH = 0.44
 VSS_Y = 0.0
 VDD_Y = HEIGHT
-VBP_LAYER = "Metal2"
-VBP_WIDTH = 0.30
+BIAS_LAYER = "Metal2"
+BIAS_WIDTH = 0.30
 VBP_Y = 5.72
-VBP_STRIPE_LAYER = "Metal4"
-VBP_STRIPE_WIDTH = 0.62
+VBC_Y = 5.20
+# Metal1 pad of a gate contact onto a bias line
+LINE_PAD = 0.31
+
+STRIPE_LAYER = "Metal4"
+
+# The VBP stripe lies left of the tap centre and the VBC stripe right of it,
+# at equal distances, so a row flipped about X meets each with its own kind.
+# A stripe no wider than a site less M4.b leaves no Metal4 sliver where taps
+# of neighbouring rows are shifted by whole sites.
+STRIPE_WIDTH = 0.26
+STRIPE_OFFSET = 0.72
 
 # ------------------------------------------------------------------------------
 # Wells and implants
@@ -81,6 +91,18 @@ def check():
     if 2 * tie_psd < rules.value("pSD.b") - 1e-9:
         faults.append("pSD.b: substrate tie pSD too close to the mirrored "
                       "tap's")
+    if VBP_Y - VBC_Y - BIAS_WIDTH < rules.value("M2.b") - 1e-9:
+        faults.append("M2.b: VBC line too close to the VBP line")
+    if VBP_Y + LINE_PAD / 2 + rules.value("M1.b") > \
+            VDD_Y - RAIL_WIDTH / 2 + 1e-9:
+        faults.append("M1.b: VBP contact pad too close to the VDD rail")
+    if 2 * STRIPE_OFFSET - STRIPE_WIDTH < rules.value("M4.b") - 1e-9:
+        faults.append("M4.b: VBP and VBC stripes too close")
+    if STRIPE_WIDTH > SITE_WIDTH - rules.value("M4.b") + 1e-9:
+        faults.append("M4.b: stripes of taps shifted by one site would "
+                      "touch")
+    if STRIPE_WIDTH < rules.value("M4.a") - 1e-9:
+        faults.append("M4.a: stripe narrower than the Metal4 minimum")
     if TAP_INTERVAL / 2 > rules.value("LU.b") + 1e-9:
         faults.append("LU.b: tap interval too long for the latch-up rule")
     if faults:

@@ -1,0 +1,154 @@
+# ------------------------------------------------------------------------------
+# tests/test_stages.py    stage builder parameters and drawn figures
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from zolin import layers, stages, template
+from zolin.stages import CASCODE, SINGLE, ParameterError, StageSize
+
+
+def draw(**size):
+    return stages.csl_inv("probe", StageSize(**size))
+
+
+# -- one past each rule --------------------------------------------------------
+@pytest.mark.parametrize("size, rule", [
+    (dict(gv=1.0), "Gv"),
+    (dict(wp=7.995), "grid"),
+    (dict(ll=0.435), "grid"),
+    (dict(wc=0.59), "Cnt.c"),
+    (dict(source=SINGLE, wp=0.59), "Cnt.c"),
+    (dict(wl=0.295), "Cnt.c"),
+    (dict(lc=0.125), "Gat.a"),
+    (dict(source=SINGLE, lp=0.125), "Gat.a"),
+    (dict(ll=0.29), "Cnt.d"),
+    (dict(wp=8.02), "template height"),
+    (dict(wl=0.565), "NW.d"),
+    (dict(wl=0.505), "Gat.b"),
+    (dict(wl=0.405), "M1.b: W_L"),
+    (dict(ll=0.43), "M1.b: L_L"),
+    (dict(source=SINGLE, lp=0.76), "M1.b: L_P"),
+    (dict(wp=1.35), "M1.b: M_P fingers"),
+    (dict(wc=6.04), "M1.b: M_C fingers"),
+])
+def test_size_just_past_a_rule_fails(size, rule):
+    with pytest.raises(ParameterError, match=rule):
+        draw(**size)
+
+
+@pytest.mark.parametrize("size", [
+    dict(gv=1.02),
+    dict(ll=0.44),
+    dict(wc=0.60),
+    dict(source=SINGLE, wp=0.60),
+    dict(lc=0.13),
+    dict(wp=8.0),
+    dict(wl=0.41),
+    dict(wl=0.50),
+    dict(source=SINGLE, lp=0.765),
+    dict(wp=1.36),
+    dict(wc=6.03),
+])
+def test_size_at_a_rule_is_drawn(size):
+    draw(**size)
+
+
+@pytest.mark.parametrize("drive", [0, -1, 1.5])
+def test_drive_must_be_a_whole_count(drive):
+    with pytest.raises(ParameterError, match="drive"):
+        stages.csl_inv("probe", StageSize(), drive)
+
+
+def test_unknown_source_form_fails():
+    with pytest.raises(ParameterError, match="form"):
+        draw(source="triode")
+
+
+@pytest.mark.parametrize("size", [dict(p_fingers=1), dict(c_fingers=3)])
+def test_finger_count_other_than_two_fails(size):
+    with pytest.raises(ParameterError, match="two fingers"):
+        draw(**size)
+
+
+# -- widths --------------------------------------------------------------------
+def boundary(cell):
+    box = [p for p in cell.polygons
+           if (p.layer, p.datatype) == layers.layer("prBoundary")]
+    (x0, y0), (x1, y1) = box[0].bounding_box()
+    return x1 - x0, y1 - y0
+
+
+@pytest.mark.parametrize("size, drive, sites", [
+    (StageSize(), 1, 10),
+    (StageSize(), 2, 20),
+    (StageSize(source=SINGLE), 1, 10),
+    (StageSize(source=SINGLE, gv=2), 1, 7),
+    (StageSize(gv=6), 1, 11),
+])
+def test_stage_width_in_sites(size, drive, sites):
+    width, height = boundary(stages.csl_inv("probe", size, drive))
+    assert template.sites(width) == sites
+    assert height == pytest.approx(template.HEIGHT)
+
+
+def test_both_forms_have_the_same_ports():
+    for form in (CASCODE, SINGLE):
+        cell = draw(source=form)
+        assert sorted({label.text for label in cell.labels}) == [
+            "A", "VBC", "VBP", "VDD", "VSS", "Y"]
+
+
+# -- drain report --------------------------------------------------------------
+STRIP = 0.16 + 2 * 0.11           # shared strip: contact and Cnt.f each side
+END = 0.07 + 0.16 + 0.11          # end strip: Cnt.c, contact, Cnt.f
+
+
+def test_cascode_drain_report_matches_hand_figures():
+    report = stages.drain_report(StageSize())
+    # Y: M_C's shared drain, 1 um fingers
+    assert report.y.area_um2 == pytest.approx(STRIP * 1.0)
+    assert report.y.perimeter_um == pytest.approx(2 * STRIP + 2 * 1.0)
+    assert report.y.edge_perimeter_um == pytest.approx(2 * STRIP)
+    # X: M_P's shared drain, 4 um fingers, and M_C's two end strips
+    assert report.x.area_um2 == pytest.approx(STRIP * 4.0 + 2 * END * 1.0)
+    assert report.x.perimeter_um == pytest.approx(
+        2 * STRIP + 2 * 4.0 + 2 * (2 * END + 2 * 1.0))
+    assert report.x.edge_perimeter_um == pytest.approx(
+        2 * STRIP + 2 * (2 * END + 1.0))
+
+
+def test_single_drain_report_is_m_p_drain():
+    report = stages.drain_report(StageSize(source=SINGLE))
+    assert report.y.area_um2 == pytest.approx(STRIP * 4.0)
+    assert report.y.perimeter_um == pytest.approx(2 * STRIP + 2 * 4.0)
+    assert report.x.area_um2 == 0
+
+
+def test_drain_report_scales_with_drive():
+    one = stages.drain_report(StageSize())
+    four = stages.drain_report(StageSize(), drive=4)
+    assert four.y.area_um2 == pytest.approx(4 * one.y.area_um2)
+    assert four.x.perimeter_um == pytest.approx(4 * one.x.perimeter_um)
+
+
+def rects(cell, name):
+    return sorted(tuple(round(v, 4) for xy in p.bounding_box() for v in xy)
+                  for p in cell.polygons
+                  if (p.layer, p.datatype) == layers.layer(name))
+
+
+def test_drawn_m_c_drain_strip_matches_report():
+    cell = draw()
+    activ = rects(cell, "Activ")
+    # M_C is the PMOS Activ with the short fingers
+    m_c = [r for r in activ if r[1] == template.PMOS_BOTTOM
+           and r[3] - r[1] == pytest.approx(1.0)]
+    assert len(m_c) == 1
+    x0, y0, x1, y1 = m_c[0]
+    gates = sorted(r for r in rects(cell, "GatPoly")
+                   if r[0] > x0 and r[2] < x1 and r[1] < y0)
+    assert len(gates) == 2
+    drain_width = gates[1][0] - gates[0][2]
+    report = stages.drain_report(StageSize())
+    assert drain_width * (y1 - y0) == pytest.approx(report.y.area_um2)

@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# zolin/taps.py    well ties and bias-line decoupling
+# ------------------------------------------------------------------------------
+
+from zolin import devices, rules
+from zolin import template as t
+from zolin.devices import END_STRIP
+from zolin.drawing import Drawing
+
+R = rules.value
+
+TAP_SITES = 10
+
+# VBC decoupling of one tap: 3.48 um / 1.60 um gives about 65 fF, which covers
+# 12 fF for each x1 current source of a 25 um tap interval (5.2 sources).
+VBC_CAP_LENGTH = 1.60
+
+
+class TapError(ValueError):
+    pass
+
+
+def _vdd_straps(drawing, device):
+    low = device.bottom + R("Cnt.c")
+    high = device.top - R("Cnt.c")
+    for index in (0, len(device.strips) - 1):
+        devices.strap(drawing, device.centre(index), low, high,
+                      up_to=devices.vdd_edge(), pin=True)
+
+
+def _capacitor(drawing, left, top, length, line_y):
+    """PMOS with source and drain on VDD and its gate on a bias line."""
+    device = devices.folded(drawing, left, t.PMOS_BOTTOM, top - t.PMOS_BOTTOM,
+                            (length,))
+    x0, x1 = device.gates[0]
+    bar = devices.poly_bar(drawing, x0, x1, line_y)
+    devices.gate(drawing, device, 0, bar[3])
+    devices.line_contact(drawing, (x0 + x1) / 2, line_y)
+    _vdd_straps(drawing, device)
+    return device
+
+
+def _stack(drawing, x, y):
+    """Via2 pair along the bias line, Via3 pair along the stripe."""
+    pitch = R("V2.a") + R("V2.b")
+    for offset in (-pitch / 2, pitch / 2):
+        drawing.square("Via2", x + offset, y, R("V2.a"))
+        drawing.square("Via3", x, y + offset, R("V3.a"))
+    half = pitch / 2 + R("V2.a") / 2 + R("M3.c1")
+    drawing.rect("Metal3", x - half, y - half, x + half, y + half)
+
+
+def csl_tap(name="csl_tap", sites=TAP_SITES):
+    width = sites * t.SITE_WIDTH
+    vbc_top = t.VBC_Y - R("Cnt.a") / 2 - R("Cnt.e")
+    vbp_left = R("NW.c") + 2 * END_STRIP + VBC_CAP_LENGTH + R("Act.b")
+    vbp_length = width - R("NW.c") - END_STRIP - vbp_left - END_STRIP
+    pad_room = devices.PAD + 2 * R("M1.b") + devices.STRAP_WIDTH - 2 * (
+        R("Cnt.f") + R("Cnt.a") / 2)
+    if vbp_length < pad_room - 1e-9:
+        raise TapError(f"csl_tap of {sites} sites has no room for its VBP "
+                       "capacitor")
+    drawing = Drawing(name)
+    devices.frame(drawing, width)
+    half_contact = R("Cnt.a") / 2
+
+    # NWell tie across the VDD rail
+    tie_half = half_contact + R("Cnt.c")
+    tie_left = R("NW.e")
+    tie_right = width - R("NW.e")
+    drawing.rect("Activ", tie_left, t.NWELL_TIE_Y - tie_half, tie_right,
+                 t.NWELL_TIE_Y + tie_half)
+    for index in range(sites):
+        x = (index + 0.5) * t.SITE_WIDTH
+        if tie_left + R("Cnt.c") <= x - half_contact and \
+                x + half_contact <= tie_right - R("Cnt.c"):
+            drawing.square("Cont", x, t.NWELL_TIE_Y, R("Cnt.a"))
+
+    # substrate tie above the VSS rail
+    tie_y = t.SUBSTRATE_TIE_Y
+    drawing.rect("Activ", tie_left, tie_y - tie_half, tie_right,
+                 tie_y + tie_half)
+    drawing.rect("pSD", tie_left - R("pSD.c1"), tie_y - tie_half
+                 - R("pSD.c1"), tie_right + R("pSD.c1"),
+                 tie_y + tie_half + R("pSD.c1"))
+    start, end = devices.contact_row(drawing, tie_y, tie_left + R("Cnt.c"),
+                                     tie_right - R("Cnt.c"))
+    drawing.pin("Metal1", start - R("M1.c1"), t.VSS_Y, end + R("M1.c1"),
+                tie_y + half_contact + R("M1.c1"))
+
+    # decoupling of VBC and VBP to VDD
+    _capacitor(drawing, R("NW.c"), vbc_top, VBC_CAP_LENGTH, t.VBC_Y)
+    _capacitor(drawing, vbp_left, t.PMOS_TOP, vbp_length, t.VBP_Y)
+
+    # stripes that join the rows
+    centre = width / 2
+    stripe_half = t.STRIPE_WIDTH / 2
+    for net, x, y in (("VBP", centre - t.STRIPE_OFFSET, t.VBP_Y),
+                      ("VBC", centre + t.STRIPE_OFFSET, t.VBC_Y)):
+        _stack(drawing, x, y)
+        drawing.pin(t.STRIPE_LAYER, x - stripe_half, 0, x + stripe_half,
+                    t.HEIGHT)
+        drawing.label(t.STRIPE_LAYER, net, x, t.HEIGHT / 2, devices.POWER)
+    return drawing.cell

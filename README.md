@@ -12,8 +12,8 @@ The library holds the following cells at present.
 
 | cell         | function | sites | notes                                          |
 |--------------|----------|-------|------------------------------------------------|
-| csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um in two fingers, Gv = 5          |
-| csl_tap      | none     | 8     | NWell and substrate ties, VBP decoupling, Metal4 VBP stripe |
+| csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um under a cascode M_C 2 um / 0.13 um, Gv = 5 |
+| csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
 
 The template is described in doc/template.rst, and the open items are listed
 in signoff/pending.
