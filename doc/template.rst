@@ -27,8 +27,10 @@ slice height               6.30 µm (15 Metal1 tracks of 0.42 µm)
 VSS rail                   Metal1, 0.44 µm wide, centred on y = 0
 VDD rail                   Metal1, 0.44 µm wide, centred on y = 6.30 µm
 bias line VBP              Metal2, 0.30 µm wide, centred on y = 5.72 µm, full width
-VBP between rows           Metal4 stripe, 0.62 µm wide, full height, centred in ``csl_tap``
-signal pins                Metal1 strips on the Metal2 pitch in x (0.96 µm and 2.88 µm in ``csl_inv_x1``), below the VBP line
+bias line VBC              Metal2, 0.30 µm wide, centred on y = 5.20 µm, full width
+VBP between rows           Metal4 stripe, 0.26 µm wide, full height, 0.72 µm left of the ``csl_tap`` centre
+VBC between rows           Metal4 stripe, 0.26 µm wide, full height, 0.72 µm right of the ``csl_tap`` centre
+signal pins                Metal1, below the PMOS band, each crossing a Metal2 track (0.96 µm for A in ``csl_inv_x1``)
 NWell                      from y = 1.14 µm to 6.69 µm, across the whole slice
 pSD (PMOS half)            from y = 1.14 µm to 6.00 µm, across the whole slice
 PMOS active band           y = 1.50 µm to 5.50 µm
@@ -43,12 +45,33 @@ The tap interval follows latch-up rule LU.b, which allows at most 20 µm from
 any N+ diffusion in PWell to a substrate tie. With taps 25 µm apart no slice
 is more than 12.5 µm from a tap.
 
-2 Changes from the plan
+The two bias lines are 0.22 µm apart, which meets M2.b (0.21 µm). A gate
+contact onto either line has a Metal1 pad of 0.31 µm, and the VBP pad keeps
+M1.b from the VDD rail.
+
+2 Bias lines between rows
+=========================
+
+VBP and VBC are joined along a row by abutment of their Metal2 lines, and
+across rows by the Metal4 stripes of ``csl_tap``. Taps are placed in aligned
+columns. The VBP stripe lies left of the tap centre and the VBC stripe
+right of it, at equal distances, so a row flipped about X meets each stripe
+with its own kind. A tap flipped about Y would exchange the two stripes,
+which is why its LEF states SYMMETRY X alone.
+
+The stripes are 0.26 µm wide, no wider than a site less M4.b. Taps of
+neighbouring rows that are shifted by whole sites then leave at least
+0.22 µm between stripes, where a wider stripe leaves a Metal4 sliver under
+M4.a at the row boundary. The abutment check places taps shifted in this
+way. Each line reaches its stripe through a pair of Via2 along the Metal2
+line, a Metal3 pad and a pair of Via3 along the stripe.
+
+3 Changes from the plan
 =======================
 
-The plan left the NWell and pSD edges and the VBP line at a fixed but open y.
-They are fixed as listed above. NWell reaches 0.39 µm past the VDD rail so
-that it encloses the NWell tie by NW.e.
+The plan left the NWell and pSD edges and the bias lines at a fixed but open
+y. They are fixed as listed above. NWell reaches 0.39 µm past the VDD rail
+so that it encloses the NWell tie by NW.e.
 
 The substrate tie is drawn wholly inside ``csl_tap``, above the VSS rail, and
 not across it. A tie across the rail brings its pSD within 0.30 µm (pSD.j) of
@@ -58,62 +81,104 @@ which meets pSD.b (0.31 µm). The NWell tie stays across the VDD rail, and its
 contacts sit on site centres, so that a neighbouring row shifted by any
 number of sites or mirrored lands its contacts on the same squares.
 
-3 Cells
+``csl_tap`` has grown from 8 to 10 sites to hold the VBC capacitor beside
+the VBP capacitor, each kept NW.c from the cell edges because a tap ends a
+row.
+
+4 Cells
 =======
 
 The drawn cells are listed in the following table. The areas are signoff's
 lvs figures (``csl_inv_x1.area_um2`` and ``csl_tap.area_um2``), which are the
 prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage of the
-2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. A [[goal]] in the
-sign-off configuration holds ``csl_inv_x1.area_um2`` to the budget below.
+2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The locked limits hold
+``csl_inv_x1.area_um2`` to the goal below.
 
 ============  =====  =========  ===========  ==========================================
 cell          sites  width µm   area µm²     contents
 ============  =====  =========  ===========  ==========================================
-csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
-csl_tap       8      3.84       24.19        ties, PMOS capacitor 4 µm / 2.54 µm from VBP to VDD, Via2 and Via3 stack
+csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
+csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
 ============  =====  =========  ===========  ==========================================
 
-The budget for the x1 slice is 6 times the area of ``sg13g2_inv_1``
+The goal for the x1 slice is 6 times the area of ``sg13g2_inv_1``
 (5.44 µm²), or 32.64 µm². The drawn ``csl_inv_x1`` is 30.24 µm², which is
-5.56 times ``sg13g2_inv_1`` and meets the budget with one site to spare.
-The bounding box of the cell is larger (33.17 µm²), because NWell reaches
-0.39 µm past the VDD edge and the VSS rail 0.22 µm past the lower edge. Both
-overhangs lie in the area that the neighbouring row shares, and the kit's
-area of 5.44 µm² is likewise its cell boundary.
-Its width is set by the PMOS row: two gates of 1 µm, two end strips and the
-shared drain strip, placed so that the drain strip lies on the Metal2 pitch
-at 2.88 µm.
+5.56 times ``sg13g2_inv_1`` and meets the goal with one site to spare. An
+eleventh site would not (33.26 µm²). The bounding box of the cell is larger
+(33.17 µm²), because NWell reaches 0.39 µm past the VDD edge and the VSS
+rail 0.22 µm past the lower edge. Both overhangs lie in the area that the
+neighbouring row shares, and the kit's area of 5.44 µm² is likewise its
+cell boundary.
 
-M_P is folded into two fingers of 4 µm that share one drain strip between
-two source strips. The generator reports the drawn drain of M_P
-(``python -m zolin.build report``).
+4.1 Inverter stage
+------------------
 
-======================  =========
-figure                  value
-======================  =========
-drain area              1.52 µm²
-drain perimeter         8.76 µm
-perimeter off the gates 0.76 µm
-======================  =========
+The stage builder in ``zolin/stages.py`` draws an inverter stage of any
+drive, with its current source either cascoded or as the single M_P of the
+reference. In ``csl_inv_x1`` the PMOS band holds M_P and M_C side by side.
+M_P fills the band with two 4 µm fingers around one shared drain, the inner
+node X. M_C stands on its own Activ at the foot of the band, with two 1 µm
+fingers around one shared drain on Y, so that Y sees only that strip of
+PMOS diffusion. X runs in Metal1 from M_P's drain under M_P's right source
+strap to M_C's left source, and over the top of M_C to its right source. Y
+leaves M_C's drain downward to the NMOS drain. M_P's gates are joined on
+VBP above the band, and M_C's gates run up to VBC. The slice width is set
+by the PMOS band, 4.59 µm of Activ and spacing, and rounds to 10 sites.
 
-The drain strip is one contact (0.16 µm) plus Cnt.f (0.11 µm) on each side,
-0.38 µm wide and 4 µm tall, which gives the area and perimeter above by hand.
+A stage of drive N is N such bodies side by side, with their A and Y
+joined by Metal2 bars at y = 0.99 µm and 1.60 µm. The same builder draws
+the reference's form, in which M_P's drain is Y, for the Gv study.
 
-4 Ports
+4.2 Drain report
+----------------
+
+The generator reports the PMOS diffusion on Y, which is C_CS, and on X
+(``python -m zolin.build report``). The figures are given in the following
+table for one x1 stage. The perimeter off the gates is the part of the
+perimeter that does not face a gate.
+
+==============  =====  ==========  ============  =================
+stage form      node   area µm²    perimeter µm  off the gates µm
+==============  =====  ==========  ============  =================
+cascoded        Y      0.380       2.760         0.760
+cascoded        X      2.200       14.120        4.120
+single M_P      Y      1.520       8.760         0.760
+==============  =====  ==========  ============  =================
+
+A shared strip is one contact (0.16 µm) plus Cnt.f (0.11 µm) on each side,
+0.38 µm wide, and an end strip is Cnt.c, a contact and Cnt.f, 0.34 µm wide.
+M_C's drain on Y is one shared strip of 1 µm, and X is M_P's shared strip
+of 4 µm with M_C's two end strips of 1 µm, which gives the table by hand.
+Magic's extraction of the cascoded x1 (``signoff extract``) gives the same
+drain on Y, as ad = 0.19 µm² and pd = 1.38 µm on each of M_C's two
+fingers.
+
+4.3 Tap
+-------
+
+``csl_tap`` holds the NWell tie, the substrate tie and two PMOS capacitors
+with their source and drain on VDD. The VBC capacitor (3.48 µm / 1.60 µm)
+is shorter than the band, because its gate contact on VBC at y = 5.20 µm
+must keep Cnt.e from its Activ. It gives at least 12 fF for each x1 current
+source of a full 25 µm tap interval, 62.5 fF for 5.2 sources. The VBP
+capacitor (4 µm / 1.01 µm) takes the rest of the cell, since the cascode
+puts about a tenth of the single M_P's charge on VBP at each edge.
+
+5 Ports
 =======
 
-The ports of ``csl_inv_x1`` are listed in the following table. VBP is a
-special net in LEF (USE POWER, SHAPE ABUTMENT), because the detailed router
-cannot route abutting pins of one net. It is joined along a row by the
-Metal2 line and across rows by the Metal4 stripes of the tap columns.
+The ports of ``csl_inv_x1`` are listed in the following table. VBP and VBC
+are special nets in LEF (USE POWER, SHAPE ABUTMENT), because the detailed
+router cannot route abutting pins of one net. The LEF writer reads each
+port's direction and use from a property on its label in the layout.
 
-=====  =========  ==========  ============================
+=====  =========  ==========  ==================================
 port   direction  layer       use
-=====  =========  ==========  ============================
+=====  =========  ==========  ==================================
 A      input      Metal1      signal
 Y      output     Metal1      signal
 VDD    inout      Metal1      power, rail
 VSS    inout      Metal1      ground, rail
-VBP    inout      Metal2      bias of M_P, abutting line
-=====  =========  ==========  ============================
+VBP    inout      Metal2      gate of M_P, abutting line
+VBC    inout      Metal2      gate of M_C, abutting line
+=====  =========  ==========  ==================================
