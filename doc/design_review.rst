@@ -9,8 +9,10 @@ ZOLIN design review
 The design review of the plan lists findings R1 to R15, which are carried
 here with the test or run that covers each. A second review of the
 plan added the cases S1 to S4, which were checked by short ngspice runs in
-``study/review2``. A row marked open is not covered yet, and its item stands
-in ``signoff/pending``.
+``study/review2``. The review of the cascoded current source added the
+findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
+a run can. A row marked open is not covered yet, and its item stands in
+``signoff/pending``.
 
 1 Findings of the first review
 ==============================
@@ -55,10 +57,11 @@ that the part is not built yet.
      - medium
      - Taps placed by the placer scatter, and a VBP strap through them lands
        in ordinary slices.
-     - Taps are fixed columns, and each csl_tap carries a full-height Metal4
-       VBP stripe, centred, with a Via2 and Via3 stack onto the Metal2 line.
-       VBP is a special net in LEF.
-     - Stripe, stack and LEF drawn now and judged by signoff drc, lvs, lef
+     - Taps are fixed columns, and each csl_tap carries full-height Metal4
+       stripes for VBP and VBC, placed either side of its centre, each with
+       a Via2 and Via3 stack onto its Metal2 line. VBP and VBC are special
+       nets in LEF.
+     - Stripes, stacks and LEF drawn now and judged by signoff drc, lvs, lef
        and abutment. The block is judged by signoff routed.
      - partly covered, routed open
    * - R5
@@ -110,8 +113,11 @@ that the part is not built yet.
        times sg13g2_inv_1.
      - M_P is 8 µm / 1 µm in two fingers, and the x1 slice is 10 sites.
      - signoff lvs figure csl_inv_x1.area_um2 = 30.24 µm², 5.56 times
-       sg13g2_inv_1 (doc/template.rst). Headroom waits for the levels bench.
-     - area covered, headroom open
+       sg13g2_inv_1, with the cascode M_C beside M_P (doc/template.rst).
+       The extracted cascoded x1 keeps 117 mV to 125 mV of headroom at four
+       corner-temperatures (study/cascode/results.rst, Section 5). The
+       levels bench is not written.
+     - area covered, headroom bench open
    * - R12
      - high
      - At a fan-out of one the spike exceeds 0.5 I with no rated load defined.
@@ -123,8 +129,10 @@ that the part is not built yet.
      - A clock tree switching one way moves VBP by about 30 mV.
      - MOS capacitance from VBP to VDD in every csl_tap and csl_fill, and a
        vbp bench.
-     - csl_tap carries a 4 µm / 2.54 µm PMOS capacitor, matched by signoff
-       lvs. The vbp bench is open (see also S3).
+     - csl_tap carries a 4 µm / 1.01 µm PMOS capacitor on VBP (41 fF to
+       49 fF) beside the VBC capacitor of C3, matched by signoff lvs. The
+       cascode cuts the VBP charge per edge from 2.68 fC to 0.23 fC to
+       0.34 fC. The vbp bench is open (see also S3).
      - partly covered
    * - R14
      - high
@@ -188,11 +196,15 @@ ngspice deck that shows it, and the results, decks and corners are in
        400 slices at 0.10 pF per slice, and ``kick_tap_tt.sp`` gives 26 mV
        with the decoupling of csl_tap alone.
      - Settled means within 7 mV of the final value. The vbp bench switches
-       every slice of the block one way. Without the loop, 0.31 pF of
-       decoupling per x1 slice keeps the step under 7 mV at tt, which is
-       about 2.7 times the 115 fF capacitor of one csl_tap for each slice.
-     - rows vbp_step and vbp_settle, vbp bench
-     - open, not built
+       every slice of the block one way. The current source is now
+       cascoded, and the extracted x1 puts 0.23 fC to 0.34 fC on VBP at each
+       edge, 3.1 mV to 4.3 mV on its own 68 fF to 83 fF, against 2.68 fC for
+       the single M_P. The charge moves to VBC, 0.57 fC to 0.65 fC on 3.1 fF
+       to 3.4 fF, which needs the decoupling of C3.
+     - rows vbp_step, vbp_settle, slice_current_step and
+       slice_current_settle, vbp bench; study/cascode/results.rst,
+       Section 4
+     - open, bench not built
    * - S4
      - medium
      - The spike was limited only at the rated load. On the extracted
@@ -200,16 +212,93 @@ ngspice deck that shows it, and the results, decks and corners are in
        edge at fan-out one is 0.55 I, while the rated load gives 0.41 I.
        At 27 °C and 125 °C all spikes stay under 0.5 I.
      - Spike rows at the rated load and at one x1 input with no wire, on
-       both edges and at -40, 27 and 125 °C. The drawn x1 stage misses the
-       fan-out one row at ss and -40 °C, which the design procedure of the
-       model must answer.
+       both edges and at -40, 27 and 125 °C. The cascode leaves M_C's
+       0.38 µm² drain as the only PMOS diffusion on Y, and the extracted
+       cascoded x1 gives at most 0.27 I at fan-out one (ss and -40 °C,
+       falling output) and 0.18 I at the rated load.
      - rows spike_rise_rated, spike_fall_rated, spike_rise_fo1,
-       spike_fall_fo1, spike bench
-     - open, listed
+       spike_fall_fo1, spike bench; study/cascode/results.rst, Section 2
+     - fixed in the study, bench open
 
-3 Other findings of the runs
+3 Findings of the cascode review
+================================
+
+The review of the cascoded current source worked its cases with ngspice on
+the kit's models. Its findings are listed in the following table. The study
+figures come from ``bash study/cascode/run.sh extracted`` on the extracted
+``csl_inv_x1`` and ``csl_tap``, with ideal VBP and VBC, at tt and 27 °C, tt
+and -40 °C, ss and -40 °C and ss and 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - C1
+     - high
+     - With VBC at VDD − 0.85 V, M_C is below its saturation voltage at V_OH
+       at every corner, and the 5 % knee cannot see it.
+     - M_C works partly in triode, and the cascode is judged by the static,
+       kick and spike rows. M_C's W/L cannot grow without more drain on Y.
+     - study/cascode/results.rst, Sections 5 and 7: M_C is 18 mV to 153 mV
+       below saturation and M_P 0.2 mV below at tt and -40 °C. VBC was tried
+       from VDD − 0.75 V to VDD − 0.95 V, and VDD − 0.90 V keeps M_P 35 mV
+       into saturation at every corner-temperature, so it is the target of
+       the VBC generator. The static, spike and levels benches are not
+       written.
+     - covered by the study, benches open
+   * - C2
+     - high
+     - A static bound of 0.05 I fails x4 cells, whose spread scales with the
+       drive.
+     - The bound is 5 % of the cell's own static current.
+     - locked rows static_csl_inv_x1, static_csl_buf_x2 and
+       static_csl2cmos_x1, pending until benches/static.sp exists. The
+       extracted x1 spreads by 1.48 % to 2.85 % (study, Section 3).
+     - rows locked, bench open
+   * - C3
+     - medium
+     - Five slices switching on one tap interval's VBC moved a static
+       slice's current by 50 % with no VBC decoupling.
+     - At least 12 fF of VBC decoupling per x1 current source in csl_tap and
+       csl_fill, and slice-current rows on the vbp bench.
+     - csl_tap carries a 3.48 µm / 1.60 µm PMOS capacitor on VBC, 65.8 fF to
+       70.1 fF on the extracted tap, 12.6 fF to 13.5 fF for each of the 5.2
+       sources of a 25 µm interval (study, Section 6). csl_fill and the vbp
+       bench are not built.
+     - tap covered, fill and bench open
+   * - C4
+     - medium
+     - The generator reported M_P's drain as C_CS, where only M_C's drain
+       is on Y, so a model fed M_P's drain predicts the spike 1.8 to 1.9
+       times too high.
+     - The generator reports the PMOS drain on Y and on X, and the model
+       takes C_CS from the drain on Y.
+     - tests/test_stages.py against hand figures and the drawn strip
+       (0.38 µm² on Y, 2.20 µm² on X); Magic's extraction gives 0.19 µm² on
+       each of M_C's fingers. The model test on the cascoded Gv 5 variant is
+       not written.
+     - report covered, model open
+   * - C5
+     - medium
+     - Every electrical row and the area goal sat in the unlocked
+       configuration, and VBC was in neither the ports nor the joined list.
+     - The locked limits hold every specification row and the area goal,
+       and VBC is listed wherever VBP is.
+     - signoff lock passes with signoff/zolin.limits.toml copied from the
+       lock; VBC is in the ports, the joined list, the CDL and the LEF, and
+       signoff lvs, lef and abutment pass with it.
+     - covered
+
+4 Other findings of the runs
 ============================
 
 The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt
-and 27 °C and 6.28 µA at ss and 125 °C. The cell table of the plan assumes
-about 10 µA at tt. The current window is for the bias work to set.
+and 27 °C and 6.28 µA at ss and 125 °C, and the extracted cascoded slice
+draws the same (13.52 µA and 6.28 µA). The plan now states 13.5 µA at tt.
+The current window is for the bias work to set.

@@ -159,10 +159,24 @@ fingers.
 ``csl_tap`` holds the NWell tie, the substrate tie and two PMOS capacitors
 with their source and drain on VDD. The VBC capacitor (3.48 µm / 1.60 µm)
 is shorter than the band, because its gate contact on VBC at y = 5.20 µm
-must keep Cnt.e from its Activ. It gives at least 12 fF for each x1 current
-source of a full 25 µm tap interval, 62.5 fF for 5.2 sources. The VBP
-capacitor (4 µm / 1.01 µm) takes the rest of the cell, since the cascode
-puts about a tenth of the single M_P's charge on VBP at each edge.
+must keep Cnt.e from its Activ. The plan asks for at least 12 fF of VBC
+decoupling for each x1 current source, or 62.5 fF for the 5.2 sources of a
+full 25 µm tap interval. The VBP capacitor (4 µm / 1.01 µm) takes the rest
+of the cell, since the cascoded slice puts 0.23 fC to 0.34 fC on VBP at
+each edge, against 2.68 fC for the single M_P.
+
+The capacitance of the extracted tap at the operating point is given in the
+following table, from ``study/cascode/tapcap.sp`` (``run.sh extracted``,
+results in ``study/cascode/results.rst``, Section 6).
+
+========  =======  ==========  ==========  =====================
+corner    temp     VBP         VBC         VBC per x1 source
+========  =======  ==========  ==========  =====================
+tt        27 °C    46.9 fF     69.1 fF     13.3 fF
+tt        -40 °C   48.7 fF     70.1 fF     13.5 fF
+ss        -40 °C   45.9 fF     68.0 fF     13.1 fF
+ss        125 °C   41.4 fF     65.8 fF     12.6 fF
+========  =======  ==========  ==========  =====================
 
 5 Ports
 =======
