@@ -17,6 +17,7 @@ def draw(**size):
     (dict(gv=1.0), "Gv"),
     (dict(wp=7.995), "grid"),
     (dict(ll=0.435), "grid"),
+    (dict(gv=5.001), "grid: L_D"),
     (dict(wc=0.59), "Cnt.c"),
     (dict(source=SINGLE, wp=0.59), "Cnt.c"),
     (dict(wl=0.295), "Cnt.c"),

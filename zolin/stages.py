@@ -44,10 +44,6 @@ class StageSize:
     c_fingers: int = 2
 
     @property
-    def wd(self):
-        return self.wl
-
-    @property
     def ld(self):
         return snap(self.gv * self.ll)
 
@@ -164,9 +160,15 @@ def check_stage(size, drive=1):
         if fingers != 2:
             raise ParameterError(f"{label} is drawn as two fingers around one "
                                  f"shared drain; {fingers} are not drawn")
+    try:
+        length_d = size.ld
+    except ValueError:
+        raise ParameterError(f"grid: L_D of Gv times L_L ({size.gv} x "
+                             f"{size.ll} um) is off the {R('grid')} um "
+                             "grid") from None
     cascode = size.source == CASCODE
     widths = [("W_L", size.wl), ("W_P finger", size.wp / 2)]
-    lengths = [("L_L", size.ll), ("L_D", size.ld), ("L_P", size.lp)]
+    lengths = [("L_L", size.ll), ("L_D", length_d), ("L_P", size.lp)]
     if cascode:
         widths.append(("W_C finger", size.wc / 2))
         lengths.append(("L_C", size.lc))
@@ -371,7 +373,7 @@ def _join(drawing, net, xs, y, port):
 
 
 def stage(drawing, x0, size, drive=1):
-    """Draw a stage of the given drive at x0; returns its A and Y x."""
+    """Draw a stage of the given drive at x0; returns each body's A and Y x."""
     check_stage(size, drive)
     pitch = plan(size).width
     pins = [_body(drawing, x0 + index * pitch, size) for index in range(drive)]
