@@ -101,3 +101,13 @@ def test_labels_that_disagree_fail():
     with pytest.raises(LefError, match="disagree"):
         lef.macro(broken_cell(labels=((0.2, 0.2, "INPUT SIGNAL"),
                                       (0.25, 0.25, "OUTPUT SIGNAL"))))
+
+
+def test_port_labelled_off_the_metals_fails():
+    cell = broken_cell()
+    layer, datatype = layers.layer("Activ")
+    label = gdstk.Label("Y", (0.2, 0.2), layer=layer, texttype=datatype)
+    label.set_gds_property(PORT_PROPERTY, "OUTPUT SIGNAL")
+    cell.add(label)
+    with pytest.raises(LefError, match=r"no metal pin shape for \['Y'\]"):
+        lef.macro(cell)

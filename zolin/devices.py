@@ -35,8 +35,8 @@ def contact_count(span, size, space):
     return int(math.floor((span - size) / (size + space) + 1e-9)) + 1
 
 
-def contact_span(low, high):
-    """Start and end of the contacts that a row or column fits in low..high."""
+def _fit(low, high):
+    """First contact and count of contacts centred in low..high."""
     size = R("Cnt.a")
     count = contact_count(high - low, size, R("Cnt.b"))
     if count == 0:
@@ -44,14 +44,20 @@ def contact_span(low, high):
                          f"{low:.3f} and {high:.3f} um")
     used = count * size + (count - 1) * R("Cnt.b")
     start = snap(low + math.floor((high - low - used) / 2 / GRID) * GRID)
-    return start, start + used
+    return start, count
+
+
+def contact_span(low, high):
+    """Start and end of the contacts that a row or column fits in low..high."""
+    start, count = _fit(low, high)
+    return start, start + count * R("Cnt.a") + (count - 1) * R("Cnt.b")
 
 
 def _contacts(low, high):
-    start, end = contact_span(low, high)
+    start, count = _fit(low, high)
     pitch = R("Cnt.a") + R("Cnt.b")
-    count = round((end - start + R("Cnt.b")) / pitch)
-    return [start + index * pitch for index in range(count)], (start, end)
+    return ([start + index * pitch for index in range(count)],
+            contact_span(low, high))
 
 
 def contact_column(drawing, x, y0, y1):

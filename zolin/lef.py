@@ -127,6 +127,9 @@ def macro(cell, symmetry="X Y"):
              f"  SIZE {_number(width)} BY {_number(height)} ;",
              f"  SYMMETRY {symmetry} ;",
              f"  SITE {t.SITE_NAME} ;"]
+    missing = sorted(set(ports) - set(pins))
+    if missing:
+        raise LefError(f"{cell.name}: no metal pin shape for {missing}")
     for net in sorted(pins, key=lambda n: (ports[n][1] != "SIGNAL", n)):
         direction, use, abutment = ports[net]
         lines += [f"  PIN {net}",
