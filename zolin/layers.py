@@ -16,11 +16,14 @@ LAYERS = {
     "pSD":        (14, 0),
     "Metal2":     (10, 0),
     "Via1":       (19, 0),
+    "SalBlock":   (28, 0),
     "Via2":       (29, 0),
     "Metal3":     (30, 0),
     "NWell":      (31, 0),
     "Via3":       (49, 0),
     "Metal4":     (50, 0),
+    "EXTBlock":   (111, 0),
+    "PolyRes":    (128, 0),
     "prBoundary": (189, 4),
 }
 
