@@ -23,7 +23,7 @@ MACRO csl_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.3 0.44 1.5 1.145 ;
+        RECT 1.3 0.445 1.5 1.145 ;
         RECT 1.3 0.835 4.165 1.145 ;
         RECT 3.905 0.835 4.165 2.47 ;
     END
@@ -53,8 +53,8 @@ MACRO csl_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 6.08 4.8 6.52 ;
-        RECT 0.155 1.665 0.355 6.18 ;
-        RECT 2.915 2.025 3.115 6.18 ;
+        RECT 0.155 1.67 0.355 6.18 ;
+        RECT 2.915 2.03 3.115 6.18 ;
     END
   END VDD
   PIN VSS
@@ -64,8 +64,8 @@ MACRO csl_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.42 0.12 0.62 0.645 ;
-        RECT 4.18 0.12 4.38 0.645 ;
+        RECT 0.42 0.12 0.62 0.65 ;
+        RECT 4.18 0.12 4.38 0.65 ;
     END
   END VSS
   OBS

@@ -41,8 +41,8 @@ MACRO csl_tap
         RECT 0 6.08 4.8 6.52 ;
         RECT 0.36 1.58 0.56 6.18 ;
         RECT 2.34 1.58 2.54 6.18 ;
-        RECT 2.85 1.665 3.05 6.18 ;
-        RECT 4.24 1.665 4.44 6.18 ;
+        RECT 2.85 1.67 3.05 6.18 ;
+        RECT 4.24 1.67 4.44 6.18 ;
     END
   END VDD
   PIN VSS
@@ -52,7 +52,7 @@ MACRO csl_tap
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.395 0 4.395 0.47 ;
+        RECT 0.4 0 4.4 0.47 ;
     END
   END VSS
   OBS

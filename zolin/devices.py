@@ -43,7 +43,8 @@ def _fit(low, high):
         raise ValueError(f"Cnt.a: no room for a contact between "
                          f"{low:.3f} and {high:.3f} um")
     used = count * size + (count - 1) * R("Cnt.b")
-    start = snap(low + math.floor((high - low - used) / 2 / GRID) * GRID)
+    start = snap(low + math.floor((high - low - used) / 2 / GRID + 1e-6)
+                 * GRID)
     return start, count
 
 
