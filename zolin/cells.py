@@ -4,7 +4,7 @@
 
 from typing import Callable, NamedTuple
 
-from zolin import stages, taps
+from zolin import bias, stages, taps
 
 
 class Entry(NamedTuple):
@@ -14,6 +14,7 @@ class Entry(NamedTuple):
 
 # A tap flipped about Y would swap its VBP and VBC stripes
 LIBRARY = {
-    "csl_inv_x1": Entry(stages.csl_inv, "X Y"),
-    "csl_tap":    Entry(taps.csl_tap, "X"),
+    "csl_inv_x1":   Entry(stages.csl_inv, "X Y"),
+    "csl_tap":      Entry(taps.csl_tap, "X"),
+    "csl_bias_ref": Entry(bias.csl_bias_ref, "X Y"),
 }

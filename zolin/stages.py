@@ -265,9 +265,10 @@ def stage_width(size, drive=1):
 # Stage builder
 # ------------------------------------------------------------------------------
 
-def _body(drawing, x0, size):
+def _body(drawing, x0, size, ports=True):
     """One x1 body: current source, M_L and M_D; returns A and Y x."""
     layout = plan(size)
+    signal = drawing.pin if ports else drawing.rect
     cascode = size.source == CASCODE
     half = R("Cnt.a") / 2
 
@@ -286,14 +287,15 @@ def _body(drawing, x0, size):
     jog_bottom = gate_y - PAD / 2
     jog_top = gate_y + PAD / 2
     devices.strap(drawing, nmos.centre(1), max(low, _rail_clear()), high,
-                  up_to=jog_top, pin=True)
+                  up_to=jog_top, pin=ports)
 
     # input A on M_L's gate contact
     input_x = x0 + layout.input_x
     drawing.square("Cont", input_x, gate_y, R("Cnt.a"))
-    drawing.pin("Metal1", input_x - PIN_WIDTH / 2, jog_bottom,
-                input_x + PIN_WIDTH / 2, A_TOP)
-    drawing.label("Metal1", "A", input_x, gate_y, devices.INPUT)
+    signal("Metal1", input_x - PIN_WIDTH / 2, jog_bottom,
+           input_x + PIN_WIDTH / 2, A_TOP)
+    if ports:
+        drawing.label("Metal1", "A", input_x, gate_y, devices.INPUT)
 
     # M_D gate on the Y jog
     md_left, md_right = nmos.gates[1]
@@ -301,10 +303,10 @@ def _body(drawing, x0, size):
     md_contact_x = min(max(output_x, md_left + R("Cnt.d") + half),
                        md_right - R("Cnt.d") - half)
     drawing.square("Cont", md_contact_x, gate_y, R("Cnt.a"))
-    drawing.pin("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
-                max(output_x + PIN_WIDTH / 2, md_contact_x + PAD / 2),
-                jog_top)
-    drawing.label("Metal1", "Y", output_x, gate_y, devices.OUTPUT)
+    signal("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
+           max(output_x + PIN_WIDTH / 2, md_contact_x + PAD / 2), jog_top)
+    if ports:
+        drawing.label("Metal1", "Y", output_x, gate_y, devices.OUTPUT)
 
     # M_P: source, gate, drain, gate, source, gates on the VBP line
     pmos = devices.folded(drawing, x0 + layout.p_left, t.PMOS_BOTTOM,
@@ -325,7 +327,7 @@ def _body(drawing, x0, size):
         devices.strap(drawing, pmos.centre(2), low, high,
                       up_to=devices.vdd_edge(), pin=True)
         devices.strap(drawing, output_x, low, min(high, below_pad),
-                      down_to=jog_bottom, pin=True, width=PIN_WIDTH)
+                      down_to=jog_bottom, pin=ports, width=PIN_WIDTH)
         return input_x, output_x
 
     # X: M_P drain down to a bar under M_P's right source strap
@@ -347,7 +349,7 @@ def _body(drawing, x0, size):
 
     c_high = cascode_device.top - R("Cnt.c")
     devices.strap(drawing, output_x, low, c_high, down_to=jog_bottom,
-                  pin=True, width=PIN_WIDTH)
+                  pin=ports, width=PIN_WIDTH)
 
     bar_bottom, bar_top = _x_bar(size)
     left_x = cascode_device.centre(0)
@@ -372,11 +374,14 @@ def _join(drawing, net, xs, y, port):
     drawing.label("Metal2", net, xs[0], y, port)
 
 
-def stage(drawing, x0, size, drive=1):
-    """Draw a stage of the given drive at x0; returns each body's A and Y x."""
+def stage(drawing, x0, size, drive=1, ports=True):
+    """Draw a stage of the given drive at x0; returns each body's A and Y x.
+
+    With ports false, A and Y are plain wires, as in the bias replica."""
     check_stage(size, drive)
     pitch = plan(size).width
-    pins = [_body(drawing, x0 + index * pitch, size) for index in range(drive)]
+    pins = [_body(drawing, x0 + index * pitch, size, ports)
+            for index in range(drive)]
     if drive > 1:
         _join(drawing, "A", [a for a, _ in pins], plan(size).gate_contact_y,
               devices.INPUT)

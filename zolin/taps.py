@@ -28,7 +28,7 @@ def _vdd_straps(drawing, device):
                       up_to=devices.vdd_edge(), pin=True)
 
 
-def _capacitor(drawing, left, top, length, line_y):
+def capacitor(drawing, left, top, length, line_y):
     """PMOS with source and drain on VDD and its gate on a bias line."""
     device = devices.folded(drawing, left, t.PMOS_BOTTOM, top - t.PMOS_BOTTOM,
                             (length,))
@@ -89,8 +89,8 @@ def csl_tap(name="csl_tap", sites=TAP_SITES):
                 tie_y + half_contact + R("M1.c1"))
 
     # decoupling of VBC and VBP to VDD
-    _capacitor(drawing, R("NW.c"), vbc_top, VBC_CAP_LENGTH, t.VBC_Y)
-    _capacitor(drawing, vbp_left, t.PMOS_TOP, vbp_length, t.VBP_Y)
+    capacitor(drawing, R("NW.c"), vbc_top, VBC_CAP_LENGTH, t.VBC_Y)
+    capacitor(drawing, vbp_left, t.PMOS_TOP, vbp_length, t.VBP_Y)
 
     # stripes that join the rows
     centre = width / 2
