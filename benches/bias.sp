@@ -107,6 +107,24 @@ foreach count 1 400
   end
 end
 
+* One slice's own share of the charge shows the small-signal margin of the
+* loop on a line of one slice, where the large step saturates the amplifier.
+alterparam slices = 1
+alterparam charge = 0.35f
+foreach sign 1 -1
+  alterparam polarity = $sign
+  if $sign > 0
+    set direction = up
+  else
+    set direction = down
+  end
+  reset
+  tran 0.1n 5.1u 0 1n
+  wrdata step_small_{$direction}.txt v(drive) v(vbp)
+  destroy all
+end
+alterparam charge = 0.14p
+
 * ------------------------------------------------------------------------------
 * Start-up, 5 us after the ramp, on lines of 1 and 400 slices
 * ------------------------------------------------------------------------------

@@ -21,7 +21,8 @@ SETTLED = 0.01       # share of the step that counts as quiet
 # slice is bias_start; on 400 slices it is bias_start_block.
 START_RUNS = tuple(f"start_{count}_{ramp}_{held}" for count in (1, 400)
                    for ramp in ("10n", "10u") for held in ("vss", "vdd"))
-STEP_RUNS  = ("step_1_up", "step_1_down", "step_400_up", "step_400_down")
+STEP_RUNS  = ("step_1_up", "step_1_down", "step_400_up", "step_400_down",
+              "step_small_up", "step_small_down")
 
 # An unsettled step response is given the whole step, and an unsettled
 # start-up the whole run after the ramp, so that neither can pass.

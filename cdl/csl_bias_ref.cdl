@@ -56,6 +56,6 @@ MSN S NC VSS VSS sg13_lv_nmos w=1u l=0.5u ng=2
 MSK VBP S VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
 
 * decoupling
-MCP VDD VBP VDD VDD sg13_lv_pmos w=4u l=2u ng=1
+MCP VDD VBP VDD VDD sg13_lv_pmos w=4u l=8u ng=1
 MCC VDD VBC VDD VDD sg13_lv_pmos w=3.48u l=2u ng=1
 .ENDS

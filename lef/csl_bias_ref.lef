@@ -7,7 +7,7 @@ MACRO csl_bias_ref
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN csl_bias_ref 0 0 ;
-  SIZE 63.84 BY 6.3 ;
+  SIZE 69.6 BY 6.3 ;
   SYMMETRY X Y ;
   SITE zolin_site ;
   PIN VBC
@@ -16,7 +16,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 5.05 63.84 5.35 ;
+        RECT 0 5.05 69.6 5.35 ;
     END
   END VBC
   PIN VBP
@@ -25,7 +25,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 5.57 63.84 5.87 ;
+        RECT 0 5.57 69.6 5.87 ;
     END
   END VBP
   PIN VDD
@@ -34,13 +34,13 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.08 63.84 6.52 ;
+        RECT 0 6.08 69.6 6.52 ;
         RECT 0.155 1.67 0.355 6.18 ;
         RECT 2.915 2.03 3.115 6.18 ;
         RECT 49.05 1.58 49.25 6.18 ;
         RECT 51.43 1.58 51.63 6.18 ;
         RECT 51.94 1.67 52.14 6.18 ;
-        RECT 54.32 1.67 54.52 6.18 ;
+        RECT 60.32 1.67 60.52 6.18 ;
     END
   END VDD
   PIN VSS
@@ -49,7 +49,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 63.84 0.22 ;
+        RECT 0 -0.22 69.6 0.22 ;
         RECT 0.42 0.12 0.62 0.65 ;
         RECT 4.18 0.12 4.38 0.65 ;
     END
@@ -182,11 +182,11 @@ MACRO csl_bias_ref
       RECT 48.535 5.055 48.745 5.345 ;
       RECT 48.54 1.52 48.74 5.2 ;
       RECT 50.185 5.045 50.495 5.355 ;
-      RECT 53.075 5.565 53.385 5.875 ;
-      RECT 54.83 1.52 55.03 6.18 ;
-      RECT 55.315 0 55.625 1.435 ;
-      RECT 63.205 0.845 63.415 1.135 ;
-      RECT 63.21 0.99 63.41 1.78 ;
+      RECT 56.075 5.565 56.385 5.875 ;
+      RECT 60.83 1.52 61.03 6.18 ;
+      RECT 61.315 0 61.625 1.435 ;
+      RECT 69.205 0.845 69.415 1.135 ;
+      RECT 69.21 0.99 69.41 1.78 ;
     LAYER Metal2 ;
       RECT 3.89 0.89 4.18 1.09 ;
       RECT 3.89 0.89 5.89 1.09 ;
@@ -225,14 +225,14 @@ MACRO csl_bias_ref
       RECT 35.84 0.445 36.13 0.645 ;
       RECT 38.6 0.445 38.89 0.645 ;
       RECT 40.86 0.89 41.15 1.09 ;
-      RECT 40.86 0.89 63.455 1.09 ;
+      RECT 40.86 0.89 69.455 1.09 ;
       RECT 43.44 0.89 43.73 1.09 ;
       RECT 44.08 0.445 44.37 0.645 ;
       RECT 44.08 0.445 44.92 0.645 ;
       RECT 44.08 5.62 44.37 5.82 ;
       RECT 44.63 0.445 44.92 0.645 ;
       RECT 47.345 3.9 47.635 4.1 ;
-      RECT 63.165 0.89 63.455 1.09 ;
+      RECT 69.165 0.89 69.455 1.09 ;
     LAYER Metal3 ;
       RECT 16.365 0.845 16.565 1.135 ;
       RECT 16.365 0.845 16.565 2.645 ;

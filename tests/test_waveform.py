@@ -307,7 +307,7 @@ def full_folder(folder):
             for hold in ("vss", "vdd"):
                 start_run(folder / f"start_{count}_{ramp}_{hold}.txt",
                           rise=1e-8 if ramp == "10n" else 1e-5)
-    for count in (1, 400):
+    for count in (1, 400, "small"):
         step_run(folder / f"step_{count}_up.txt", sign=1)
         step_run(folder / f"step_{count}_down.txt", sign=-1)
     return folder
@@ -324,8 +324,8 @@ def test_script_prints_every_figure(tmp_path):
     names = [line.split()[0] for line in result.stdout.splitlines()]
     assert names.count("bias_start") == 4
     assert names.count("bias_start_block") == 4
-    assert names.count("bias_overshoot") == 4
-    assert names.count("bias_ringing") == 4
+    assert names.count("bias_overshoot") == 6
+    assert names.count("bias_ringing") == 6
 
 
 def test_script_fails_on_a_missing_run(tmp_path):

@@ -29,8 +29,8 @@ PULL_UP_WIDTH = 0.30    # MSP, the start-up pull-up
 PULL_UP_LENGTH = 8.0
 KICK_LENGTH = 2.0       # MSK
 SENSE_LENGTH = 0.5      # MSN
-CAP_WIDTH = 4.0
-CAP_LENGTH = 2.0
+VBC_CAP_LENGTH = 2.0
+VBP_CAP_LENGTH = 8.0    # sets the loop's margin on a line of one slice
 
 # Gates on NC from left to right: MT, MNC, MNV and MSN
 ROW_LENGTHS = (1.0,) * 16 + (SENSE_LENGTH,) * 2
@@ -397,10 +397,10 @@ def csl_bias_ref(name="csl_bias_ref"):
     _box(drawing, "Metal1", vbc_drain, t.VBC_Y, M1_ACROSS, ALONG)
 
     vbc_top = t.VBC_Y - R("Cnt.a") / 2 - R("Cnt.e")
-    mcc = taps.capacitor(drawing, mpv.right + space, vbc_top, CAP_LENGTH,
+    mcc = taps.capacitor(drawing, mpv.right + space, vbc_top, VBC_CAP_LENGTH,
                          t.VBC_Y)
-    mcp = taps.capacitor(drawing, mcc.right + space, t.PMOS_TOP, CAP_LENGTH,
-                         t.VBP_Y)
+    mcp = taps.capacitor(drawing, mcc.right + space, t.PMOS_TOP,
+                         VBP_CAP_LENGTH, t.VBP_Y)
 
     # MSP: gate on VSS through a tab below the band, drain S
     msp = _pmos(drawing, mcp.right + space, PULL_UP_WIDTH, PULL_UP_LENGTH)
