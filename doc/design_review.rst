@@ -11,8 +11,9 @@ here with the test or run that covers each. A second review of the
 plan added the cases S1 to S4, which were checked by short ngspice runs in
 ``study/review2``. The review of the cascoded current source added the
 findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
-a run can. A row marked open is not covered yet, and its item stands in
-``signoff/pending``.
+a run can. The review of the bias slice added B1 to B5. A row marked open
+is not covered yet, and its item stands in ``signoff/pending`` where a row
+of the specification or a part of the plan covers it.
 
 1 Findings of the first review
 ==============================
@@ -51,8 +52,12 @@ that the part is not built yet.
      - A plain rppd mirror leaves the slice current outside its window at ss
        and -40 °C and at the fast corner.
      - Replica bias, with the current window taken from the loop's spread.
-     - bias bench at tt and ss
-     - open
+       The window is 5 µA to 20 µA.
+     - row bias_current on the bias bench: 6.43 µA at ss and 125 °C to
+       17.49 µA at tt and -40 °C (doc/bias.rst, Section 4). The fast corner
+       is not run; a schematic run gives 26.7 µA at ff and -40 °C
+       (Section 4 of this table, B5).
+     - covered at tt and ss, ff open
    * - R4
      - medium
      - Taps placed by the placer scatter, and a VBP strap through them lands
@@ -75,15 +80,20 @@ that the part is not built yet.
      - A plain mirror cannot give both NM_H at ss and -40 °C and headroom at
        ss and 125 °C for any Gv.
      - Replica-biased reference holding V_OH at k·VDD.
-     - levels bench at -40, 27 and 125 °C, bias bench
-     - open
+     - rows bias_voh_error and bias_start on the bias bench for the replica
+       loop (doc/bias.rst); the levels bench at -40, 27 and 125 °C is not
+       written
+     - bias part covered, levels open
    * - R7
      - high
      - The 7 µA to 14 µA window is used up by VDD and resistor corners alone.
      - One V_SG budget of 7 mV for VDD drop and VBP offset, window from the
        loop.
-     - bias bench with the offset applied
-     - open
+     - row bias_voh_error judges a slice on 5 mV less VDD and one on the
+       bias slice's own VDD; row bias_current holds the window. The
+       replica is set about 6 mV above V_REF so that both lie within
+       10 mV (doc/bias.rst, Section 2). Mismatch is not run (B4).
+     - covered without mismatch
    * - R8
      - high
      - md_diode_open with a floating gate passes swing and logic.
@@ -248,9 +258,12 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
      - study/cascode/results.rst, Sections 5 and 7: M_C is 18 mV to 153 mV
        below saturation and M_P 0.2 mV below at tt and -40 °C. VBC was tried
        from VDD − 0.75 V to VDD − 0.95 V, and VDD − 0.90 V keeps M_P 35 mV
-       into saturation at every corner-temperature, so it is the target of
-       the VBC generator. The static, spike and levels benches are not
-       written.
+       into saturation at every corner-temperature, so it was the target of
+       the VBC generator. The diode of csl_bias_ref gives VDD − 0.79 V to
+       VDD − 0.95 V on the extracted cell (doc/bias.rst, Section 4), lower
+       when hot, where M_P needs less, and M_P keeps 12 mV or more of
+       margin at ss and 125 °C (design review, Section 4). The static,
+       spike and levels benches are not written.
      - covered by the study, benches open
    * - C2
      - high
@@ -295,7 +308,88 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        signoff lvs, lef and abutment pass with it.
      - covered
 
-4 Other findings of the runs
+4 Findings of the bias review
+=============================
+
+The bias slice departs from the plan in its amplifier's tail, so one fresh
+reviewer received the requirements, the plan and the schematic of
+csl_bias_ref and worked cases with ngspice on the kit's models at tt, ss
+and ff from -40 °C to 150 °C. Its decks are not kept in the repository.
+B1 and B2 were run again by the bias bench and ``study/bias``, while the
+figures of B3 to B5 rest on the review's runs alone. The findings are
+listed in the following table, and the cases that found no fault are
+summarised after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - B1
+     - high
+     - On a line of 400 slices (about 31 pF of VBP) the bias settles 2.2 µs
+       to 5 µs after power-up when VBP starts at 0 V, and 0.9 µs to 1.4 µs
+       when it starts at VDD, against 1 µs. The amplifier pushes VBP with
+       its tail of I/2, 3 µA to 6 µA.
+     - The bias rows judge start-up on a line of one slice (bias_start) and
+       of 400 slices and 80 taps (bias_start_block). A schematic variant
+       with four times the amplifier current settles in 0.78 µs to 2.06 µs
+       (study/bias/results.rst, Section 6), which still misses, so the row
+       is listed as missed.
+     - row bias_start_block, pending
+     - open
+   * - B2
+     - medium
+     - With VBP decoupling of 4 µm / 2 µm, one slice's own charge
+       (0.35 fC) on a line of one slice overshoots by 20 % to 26 % at tt
+       and ff, -40 °C to 27 °C. The loop has about 50° of phase margin
+       there, and the 0.14 pC step of the row hides it by saturating the
+       amplifier.
+     - The VBP capacitor of csl_bias_ref is 4 µm / 8 µm, and the bias bench
+       adds a 0.35 fC step on one slice to bias_overshoot.
+     - row bias_overshoot, both signs of the small step
+     - covered at tt and ss, ff open
+   * - B3
+     - low
+     - MN1 is narrower than MN2, so the loop broken at MN1's gate has a
+       return ratio of -163 at DC and a Bode phase margin is not defined.
+     - Stability is judged by the step runs of the bias bench (overshoot
+       and ringing), never by an open-loop phase margin.
+     - rows bias_overshoot and bias_ringing
+     - covered
+   * - B4
+     - high
+     - In 40 mismatch samples at tt and -40 °C the replica's offset has a
+       sigma of 4.3 mV, and 16 of 40 slices on 5 mV less VDD lie outside
+       10 mV of V_REF.
+     - Not fixed. The rows run without mismatch, and no row states a yield.
+       A larger amplifier pair and a larger replica M_D cut the sigma, at
+       the cost of width.
+     - none
+     - open, not listed by a row
+   * - B5
+     - low
+     - At ff the slice current is 26.7 µA at -40 °C and 20.6 µA at 27 °C,
+       above the 20 µA window, which the specification runs only at tt
+       and ss.
+     - Not fixed; the window is judged at the specification's corners.
+     - none
+     - noted
+
+The reviewer also ran, and found no fault in: bias_current and
+bias_voh_error at tt and ss from -40 °C to 150 °C; start-up on one slice
+from VBP and VBC held at 0 V, at VDD or left free, at tt, ss and ff up to
+150 °C (at most 57 ns); one equilibrium only at twelve corner-temperatures
+with VBP swept from 0 V to VDD; the start-up node releasing at every corner
+and staying off on the 400-slice step; and saturation of MNV, MT and MPC.
+M_P keeps 12 mV of margin at ss and 125 °C and 10 mV at 150 °C.
+
+5 Other findings of the runs
 ============================
 
 The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt

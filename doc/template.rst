@@ -35,8 +35,8 @@ NWell                      from y = 1.14 µm to 6.69 µm, across the whole slice
 pSD (PMOS half)            from y = 1.14 µm to 6.00 µm, across the whole slice
 PMOS active band           y = 1.50 µm to 5.50 µm
 NMOS active band           from y = 0.27 µm upward
-NWell tie                  ``csl_tap`` only, across the VDD rail, contacts on site centres
-substrate tie              ``csl_tap`` only, contacts centred on y = 0.34 µm
+NWell tie                  ``csl_tap`` and ``csl_bias_ref``, across the VDD rail, contacts on site centres
+substrate tie              ``csl_tap`` and ``csl_bias_ref``, contacts centred on y = 0.34 µm
 tap rule                   a ``csl_tap`` at both ends of every row and at most 25 µm apart
 slice width                a whole number of sites
 =========================  ==================================================
@@ -89,7 +89,7 @@ row.
 =======
 
 The drawn cells are listed in the following table. The areas are signoff's
-lvs figures (``csl_inv_x1.area_um2`` and ``csl_tap.area_um2``), which are the
+lvs figures (``csl_inv_x1.area_um2``, ``csl_tap.area_um2`` and ``csl_bias_ref.area_um2``), which are the
 prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage of the
 2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The locked limits hold
 ``csl_inv_x1.area_um2`` to the goal below.
@@ -99,6 +99,7 @@ cell          sites  width µm   area µm²     contents
 ============  =====  =========  ===========  ==========================================
 csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
+csl_bias_ref  145    69.60      438.48       replica bias (doc/bias.rst)
 ============  =====  =========  ===========  ==========================================
 
 The goal for the x1 slice is 6 times the area of ``sg13g2_inv_1``

@@ -14,9 +14,10 @@ The library holds the following cells at present.
 |--------------|----------|-------|------------------------------------------------|
 | csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um under a cascode M_C 2 um / 0.13 um, Gv = 5 |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
+| csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
 
-The template is described in doc/template.rst, and the open items are listed
-in signoff/pending.
+The template is described in doc/template.rst, the bias slice in
+doc/bias.rst, and the open items are listed in signoff/pending.
 
 ## 2 Requirements
 
@@ -26,7 +27,8 @@ The following tools must be on the machine.
 |------------|----------------------------------------------------------|
 | python3    | 3.11 or later, with venv                                 |
 | make       | build and test targets                                   |
-| signoff    | the project's sign-off command (DRC, LVS, extraction, LEF, abutment) |
+| signoff    | the project's sign-off command (DRC, LVS, extraction, LEF, abutment, benches) |
+| ngspice    | the benches under benches/, run by signoff, and the studies under study/ |
 | IHP SG13G2 | the process kit under $PDK_ROOT (ihp-sg13g2)             |
 
 gdstk 1.0.2 and pytest come from PyPI and are installed into .venv by the
