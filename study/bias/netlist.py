@@ -208,6 +208,8 @@ def parse(text):
             if "=" in field:
                 key, value = field.split("=", 1)
                 match = re.fullmatch(r"([-+.\deE]+)([unp]?)", value)
+                if not match:
+                    sys.exit(f"netlist.py: unreadable value {field} in {line}")
                 values[key] = round(float(match[1]) * SCALE[match[2]], 6)
         devices[name] = (tuple(words[:-1]), words[-1], values)
     return ports, devices
