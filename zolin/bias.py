@@ -15,20 +15,20 @@ R = rules.value
 # Written by hand from the schematic trial of study/bias; cdl/csl_bias_ref.cdl
 # lists the same devices.
 
-FINGER = 0.50           # NMOS finger in the template's NMOS band
-PAIR_FINGER = 0.455     # MN1, 9 % narrower than MN2
-PAIR_FINGERS = 4
-PAIR_LENGTH = 1.0
-MIRROR_WIDTH = 2.0      # MP1 and MP2
-MIRROR_LENGTH = 1.0
-COPY_WIDTH = 4.0        # MPC, half of the replica M_P
-COPY_LENGTH = 1.0
-DIODE_WIDTH = 0.30      # MPV, the VBC diode
-DIODE_LENGTH = 0.26
-PULL_UP_WIDTH = 0.30    # MSP, the start-up pull-up
+FINGER         = 0.50   # NMOS finger in the template's NMOS band
+PAIR_FINGER    = 0.455  # MN1, 9 % narrower than MN2
+PAIR_FINGERS   = 4
+PAIR_LENGTH    = 1.0
+MIRROR_WIDTH   = 2.0    # MP1 and MP2
+MIRROR_LENGTH  = 1.0
+COPY_WIDTH     = 4.0    # MPC, half of the replica M_P
+COPY_LENGTH    = 1.0
+DIODE_WIDTH    = 0.30   # MPV, the VBC diode
+DIODE_LENGTH   = 0.26
+PULL_UP_WIDTH  = 0.30   # MSP, the start-up pull-up
 PULL_UP_LENGTH = 8.0
-KICK_LENGTH = 2.0       # MSK
-SENSE_LENGTH = 0.5      # MSN
+KICK_LENGTH    = 2.0    # MSK
+SENSE_LENGTH   = 0.5    # MSN
 VBC_CAP_LENGTH = 2.0
 VBP_CAP_LENGTH = 8.0    # sets the loop's margin on a line of one slice
 
@@ -41,9 +41,9 @@ VBC_DRAINS = (9, 11, 13, 15)
 SENSE_DRAIN = 17
 
 # Divider: 25 equal strips, V_REF after the seventh
-STRIPS = 25
-STACK = 5
-TAP_AFTER = 7
+STRIPS       = 25
+STACK        = 5
+TAP_AFTER    = 7
 STRIP_LENGTH = 5.0
 
 # ------------------------------------------------------------------------------
@@ -52,12 +52,12 @@ STRIP_LENGTH = 5.0
 # Metal1 straps are vertical. Metal2 runs along the NMOS band at two heights
 # and over the PMOS band at two more, and Metal3 risers join the levels.
 
-LOW = 0.545
-GATE = 0.99
-LOW_STRAP = 0.86        # top of a strap with a LOW via, for Metal1 area
-VREF_Y = 2.50
-NC_Y = 4.00
-RESISTOR_Y = 1.60       # SalBlock 0.20 um clear of the NMOS gate bars
+LOW          = 0.545
+GATE         = 0.99
+LOW_STRAP    = 0.86     # top of a strap with a LOW via, for Metal1 area
+VREF_Y       = 2.50     # on the V_REF link, between strips 7 and 8
+NC_Y         = 4.00
+RESISTOR_Y   = 1.60     # SalBlock 0.20 um clear of the NMOS gate bars
 RISER_OFFSET = 0.55
 
 # Substrate tie whose pSD meets the pSD.k area
@@ -214,7 +214,8 @@ def divider_width():
 def _divider(drawing, left):
     """Stacks of rppd strips, alternately descending and ascending.
 
-    Returns the VDD, V_REF and VSS Metal1 ends and the right edge."""
+    Returns the VDD and VSS Metal1 ends, the x of the V_REF link and the
+    right edge."""
     pitch = resistors.least_pitch()
     stack_width, gap = _stacks()
     chains = []
@@ -230,17 +231,18 @@ def _divider(drawing, left):
         a, b = first.last, second.first
         drawing.rect("Metal1", a[0], min(a[1], b[1]), b[2], max(a[3], b[3]))
 
-    # V_REF is the link after strip TAP_AFTER, in the second stack
+    # V_REF is the link after strip TAP_AFTER, which must fall in an
+    # ascending stack for the link side below to hold
     stack, strip = divmod(TAP_AFTER, STACK)
-    link_strip = strip - 1
-    side_right = link_strip % 2 == 0
+    if stack % 2 == 0 or strip == 0:
+        raise ValueError(f"V_REF after strip {TAP_AFTER} falls on no link "
+                         "of an ascending stack")
+    side_right = (strip - 1) % 2 == 0
     chain_left = left + stack * (stack_width + gap)
     inset = R("Cnt.d") + R("Cnt.a") / 2
     x_ref = snap(chain_left + stack_width - inset if side_right
                  else chain_left + inset)
-    y_ref = RESISTOR_Y + link_strip * pitch + resistors.WIDTH + \
-        (pitch - resistors.WIDTH) / 2
-    return chains[0].first, (x_ref, snap(y_ref)), chains[-1].last, x - gap
+    return chains[0].first, x_ref, chains[-1].last, x - gap
 
 
 # ------------------------------------------------------------------------------
@@ -255,6 +257,8 @@ def csl_bias_ref(name="csl_bias_ref"):
     size = stages.StageSize()
     (a_x, ro_x), = stages.stage(drawing, 0, size, ports=False)
     replica = stages.plan(size)
+
+    # A joined to M_L's source strap
     source_x = snap(replica.nmos_left + R("Cnt.c") + R("Cnt.a") / 2)
     drawing.rect("Metal1", source_x - STRAP_WIDTH / 2, 0.6,
                  a_x + stages.PIN_WIDTH / 2, 1.0)
@@ -366,8 +370,8 @@ def csl_bias_ref(name="csl_bias_ref"):
                                                          snap_up(left))
     drawing.rect("Metal1", vdd_end[0], vdd_end[1], vdd_end[2],
                  devices.vdd_edge())
-    _via1(drawing, vref_end[0], VREF_Y)
-    _track(drawing, VREF_Y, vref_riser, vref_end[0])
+    _via1(drawing, vref_end, VREF_Y)
+    _track(drawing, VREF_Y, vref_riser, vref_end)
 
     # PMOS devices right of the divider
     x = snap_up(max(divider_right + 2 * R("Sal.c"), kick.right + space))
