@@ -170,31 +170,6 @@ def _gate_to_line(drawing, device, line_y):
     devices.line_contact(drawing, snap((x0 + x1) / 2), line_y)
 
 
-def _substrate_tie(drawing, left, right):
-    half = R("Cnt.a") / 2 + R("Cnt.c")
-    y = t.SUBSTRATE_TIE_Y
-    drawing.rect("Activ", left, y - half, right, y + half)
-    drawing.rect("pSD", left - R("pSD.c1"), y - half - R("pSD.c1"),
-                 right + R("pSD.c1"), y + half + R("pSD.c1"))
-    start, end = devices.contact_row(drawing, y, left + R("Cnt.c"),
-                                     right - R("Cnt.c"))
-    drawing.rect("Metal1", start - R("M1.c1"), t.VSS_Y, end + R("M1.c1"),
-                 y + R("Cnt.a") / 2 + R("M1.c1"))
-
-
-def _nwell_tie(drawing, width):
-    half = R("Cnt.a") / 2 + R("Cnt.c")
-    left = R("NW.e")
-    right = width - R("NW.e")
-    drawing.rect("Activ", left, t.NWELL_TIE_Y - half, right,
-                 t.NWELL_TIE_Y + half)
-    for index in range(round(width / t.SITE_WIDTH)):
-        x = (index + 0.5) * t.SITE_WIDTH
-        if left + R("Cnt.c") <= x - R("Cnt.a") / 2 and \
-                x + R("Cnt.a") / 2 <= right - R("Cnt.c"):
-            drawing.square("Cont", x, t.NWELL_TIE_Y, R("Cnt.a"))
-
-
 # ------------------------------------------------------------------------------
 # Divider
 # ------------------------------------------------------------------------------
@@ -294,7 +269,7 @@ def csl_bias_ref(name="csl_bias_ref"):
     # substrate tie between the pair and the NC row
     tie_left = mn2.right + space + R("pSD.c1")
     tie_right = tie_left + TIE_WIDTH
-    _substrate_tie(drawing, tie_left, tie_right)
+    taps.substrate_tie(drawing, tie_left, tie_right)
 
     # NC row: MT, MNC, MNV and MSN
     row, row_y = _nmos(drawing, tie_right + R("pSD.c1") + space, FINGER,
@@ -377,7 +352,7 @@ def csl_bias_ref(name="csl_bias_ref"):
     x = snap_up(max(divider_right + 2 * R("Sal.c"), kick.right + space))
     tie2_left = x
     tie2_right = x + TIE_WIDTH
-    _substrate_tie(drawing, tie2_left, tie2_right)
+    taps.substrate_tie(drawing, tie2_left, tie2_right)
     drawing.rect("Metal1", vss_end[0], t.VSS_Y, vss_end[2], vss_end[3])
 
     mpc = _pmos(drawing, x, COPY_WIDTH, COPY_LENGTH)
@@ -425,5 +400,5 @@ def csl_bias_ref(name="csl_bias_ref"):
 
     width = stages._round_up_sites(msp.right + snap_up(R("Act.b") / 2))
     devices.frame(drawing, width)
-    _nwell_tie(drawing, width)
+    taps.nwell_tie(drawing, width)
     return drawing.cell

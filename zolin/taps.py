@@ -50,6 +50,34 @@ def _stack(drawing, x, y):
     drawing.rect("Metal3", x - half, y - half, x + half, y + half)
 
 
+def nwell_tie(drawing, width):
+    """NWell tie across the VDD rail, contacts on site centres."""
+    half = R("Cnt.a") / 2 + R("Cnt.c")
+    left = R("NW.e")
+    right = width - R("NW.e")
+    drawing.rect("Activ", left, t.NWELL_TIE_Y - half, right,
+                 t.NWELL_TIE_Y + half)
+    for index in range(round(width / t.SITE_WIDTH)):
+        x = (index + 0.5) * t.SITE_WIDTH
+        if left + R("Cnt.c") <= x - R("Cnt.a") / 2 and \
+                x + R("Cnt.a") / 2 <= right - R("Cnt.c"):
+            drawing.square("Cont", x, t.NWELL_TIE_Y, R("Cnt.a"))
+
+
+def substrate_tie(drawing, left, right, pin=False):
+    """Substrate tie above the VSS rail, strapped down to it."""
+    half = R("Cnt.a") / 2 + R("Cnt.c")
+    y = t.SUBSTRATE_TIE_Y
+    drawing.rect("Activ", left, y - half, right, y + half)
+    drawing.rect("pSD", left - R("pSD.c1"), y - half - R("pSD.c1"),
+                 right + R("pSD.c1"), y + half + R("pSD.c1"))
+    start, end = devices.contact_row(drawing, y, left + R("Cnt.c"),
+                                     right - R("Cnt.c"))
+    draw = drawing.pin if pin else drawing.rect
+    draw("Metal1", start - R("M1.c1"), t.VSS_Y, end + R("M1.c1"),
+         y + R("Cnt.a") / 2 + R("M1.c1"))
+
+
 def csl_tap(name="csl_tap", sites=TAP_SITES):
     width = sites * t.SITE_WIDTH
     vbc_top = t.VBC_Y - R("Cnt.a") / 2 - R("Cnt.e")
@@ -62,31 +90,10 @@ def csl_tap(name="csl_tap", sites=TAP_SITES):
                        "capacitor")
     drawing = Drawing(name)
     devices.frame(drawing, width)
-    half_contact = R("Cnt.a") / 2
 
-    # NWell tie across the VDD rail
-    tie_half = half_contact + R("Cnt.c")
-    tie_left = R("NW.e")
-    tie_right = width - R("NW.e")
-    drawing.rect("Activ", tie_left, t.NWELL_TIE_Y - tie_half, tie_right,
-                 t.NWELL_TIE_Y + tie_half)
-    for index in range(sites):
-        x = (index + 0.5) * t.SITE_WIDTH
-        if tie_left + R("Cnt.c") <= x - half_contact and \
-                x + half_contact <= tie_right - R("Cnt.c"):
-            drawing.square("Cont", x, t.NWELL_TIE_Y, R("Cnt.a"))
-
-    # substrate tie above the VSS rail
-    tie_y = t.SUBSTRATE_TIE_Y
-    drawing.rect("Activ", tie_left, tie_y - tie_half, tie_right,
-                 tie_y + tie_half)
-    drawing.rect("pSD", tie_left - R("pSD.c1"), tie_y - tie_half
-                 - R("pSD.c1"), tie_right + R("pSD.c1"),
-                 tie_y + tie_half + R("pSD.c1"))
-    start, end = devices.contact_row(drawing, tie_y, tie_left + R("Cnt.c"),
-                                     tie_right - R("Cnt.c"))
-    drawing.pin("Metal1", start - R("M1.c1"), t.VSS_Y, end + R("M1.c1"),
-                tie_y + half_contact + R("M1.c1"))
+    # ties on both rails
+    nwell_tie(drawing, width)
+    substrate_tie(drawing, R("NW.e"), width - R("NW.e"), pin=True)
 
     # decoupling of VBC and VBP to VDD
     capacitor(drawing, R("NW.c"), vbc_top, VBC_CAP_LENGTH, t.VBC_Y)
