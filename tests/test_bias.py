@@ -7,7 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from zolin import bias, layers
+from zolin import bias, layers, stages
+from zolin.design import REFERENCE, STAGE
 from zolin import template as t
 
 CDL = Path(__file__).parent.parent / "cdl" / "csl_bias_ref.cdl"
@@ -47,17 +48,30 @@ def test_divider_matches_the_schematic():
              if name.startswith("XR") and "VREF" not in nodes[:1]
              and int(name[2:]) <= bias.TAP_AFTER]
     assert len(above) == bias.TAP_AFTER
-    assert (bias.STRIPS - bias.TAP_AFTER) / bias.STRIPS == pytest.approx(0.72)
+    assert (bias.STRIPS - bias.TAP_AFTER) / bias.STRIPS == pytest.approx(
+        REFERENCE["k"])
+    assert {float(v["w"]) for v in strips} == {bias.STRIP_WIDTH}
 
 
 @pytest.mark.parametrize("name, width, length", [
-    ("MN1", 4 * bias.PAIR_FINGER, bias.PAIR_LENGTH),
-    ("MN2", 4 * bias.FINGER, bias.PAIR_LENGTH),
+    ("MRP", STAGE["wp"], STAGE["lp"]),
+    ("MRC", STAGE["wc"], STAGE["lc"]),
+    ("MRL", STAGE["wl"], STAGE["ll"]),
+    ("MRD", STAGE["wl"], stages.StageSize().ld),
+    ("MN1", bias.PAIR_FINGERS * bias.PAIR_FINGER, bias.PAIR_LENGTH),
+    ("MN2", bias.PAIR_FINGERS * bias.REF_FINGER, bias.PAIR_LENGTH),
     ("MP1", bias.MIRROR_WIDTH, bias.MIRROR_LENGTH),
+    ("MP2", bias.MIRROR_WIDTH, bias.MIRROR_LENGTH),
+    ("MT", 4 * bias.FINGER, bias.ROW_LENGTH),
     ("MPC", bias.COPY_WIDTH, bias.COPY_LENGTH),
+    ("MNC", 4 * bias.FINGER, bias.ROW_LENGTH),
+    ("MNV", 8 * bias.FINGER, bias.ROW_LENGTH),
     ("MPV", bias.DIODE_WIDTH, bias.DIODE_LENGTH),
     ("MSP", bias.PULL_UP_WIDTH, bias.PULL_UP_LENGTH),
+    ("MSN", 2 * bias.FINGER, bias.SENSE_LENGTH),
     ("MSK", bias.FINGER, bias.KICK_LENGTH),
+    ("MCP", t.PMOS_TOP - t.PMOS_BOTTOM, bias.VBP_CAP_LENGTH),
+    ("MCC", 3.48, bias.VBC_CAP_LENGTH),
 ])
 def test_design_values_match_the_schematic(name, width, length):
     _, values = devices()[name]

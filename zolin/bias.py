@@ -2,8 +2,9 @@
 # zolin/bias.py    replica bias slice csl_bias_ref
 # ------------------------------------------------------------------------------
 
-from zolin import devices, resistors, rules, stages, taps
+from zolin import design, devices, resistors, rules, stages, taps
 from zolin import template as t
+from zolin.design import BIAS, REFERENCE
 from zolin.devices import PAD, STRAP_WIDTH
 from zolin.drawing import Drawing, snap, snap_up
 
@@ -12,39 +13,40 @@ R = rules.value
 # ------------------------------------------------------------------------------
 # Design values
 # ------------------------------------------------------------------------------
-# Written by hand from the schematic trial of study/bias; cdl/csl_bias_ref.cdl
-# lists the same devices.
 
 FINGER         = 0.50   # NMOS finger in the template's NMOS band
-PAIR_FINGER    = 0.455  # MN1, 9 % narrower than MN2
-PAIR_FINGERS   = 4
-PAIR_LENGTH    = 1.0
-MIRROR_WIDTH   = 2.0    # MP1 and MP2
-MIRROR_LENGTH  = 1.0
-COPY_WIDTH     = 4.0    # MPC, half of the replica M_P
-COPY_LENGTH    = 1.0
-DIODE_WIDTH    = 0.30   # MPV, the VBC diode
-DIODE_LENGTH   = 0.26
-PULL_UP_WIDTH  = 0.30   # MSP, the start-up pull-up
-PULL_UP_LENGTH = 8.0
-KICK_LENGTH    = 2.0    # MSK
-SENSE_LENGTH   = 0.5    # MSN
-VBC_CAP_LENGTH = 2.0
-VBP_CAP_LENGTH = 8.0    # sets the loop's margin on a line of one slice
+PAIR_FINGER    = BIAS["pair_finger"]
+REF_FINGER     = BIAS["ref_finger"]
+PAIR_FINGERS   = BIAS["pair_fingers"]
+PAIR_LENGTH    = BIAS["pair_length"]
+MIRROR_WIDTH   = BIAS["mirror_width"]
+MIRROR_LENGTH  = BIAS["mirror_length"]
+COPY_WIDTH     = BIAS["copy_width"]
+COPY_LENGTH    = BIAS["copy_length"]
+ROW_LENGTH     = BIAS["row_length"]
+DIODE_WIDTH    = BIAS["diode_width"]
+DIODE_LENGTH   = BIAS["diode_length"]
+PULL_UP_WIDTH  = BIAS["pull_up_width"]
+PULL_UP_LENGTH = BIAS["pull_up_length"]
+KICK_LENGTH    = BIAS["kick_length"]
+SENSE_LENGTH   = BIAS["sense_length"]
+VBC_CAP_LENGTH = BIAS["vbc_cap_length"]
+VBP_CAP_LENGTH = BIAS["vbp_cap_length"]
 
 # Gates on NC from left to right: MT, MNC, MNV and MSN
-ROW_LENGTHS = (1.0,) * 16 + (SENSE_LENGTH,) * 2
+ROW_LENGTHS = (ROW_LENGTH,) * 16 + (SENSE_LENGTH,) * 2
 TAIL_DRAINS = (1, 3)
 NC_DRAINS = (5, 7)
 NC_GATES = (4, 7)
 VBC_DRAINS = (9, 11, 13, 15)
 SENSE_DRAIN = 17
 
-# Divider: 25 equal strips, V_REF after the seventh
-STRIPS       = 25
+# Divider of equal strips, five to a stack
+STRIPS       = REFERENCE["divider_strips"]
 STACK        = 5
-TAP_AFTER    = 7
-STRIP_LENGTH = 5.0
+TAP_AFTER    = design.tap_after(REFERENCE)
+STRIP_LENGTH = REFERENCE["strip_length"]
+STRIP_WIDTH  = REFERENCE["strip_width"]
 
 # ------------------------------------------------------------------------------
 # Routing levels
@@ -180,6 +182,12 @@ def _stacks():
     return 2 * resistors.HEAD + STRIP_LENGTH, gap
 
 
+def _check_divider():
+    if STRIPS % STACK:
+        raise ValueError(f"a divider of {STRIPS} strips does not fill stacks "
+                         f"of {STACK}")
+
+
 def divider_width():
     stack_width, gap = _stacks()
     count = STRIPS // STACK
@@ -191,13 +199,14 @@ def _divider(drawing, left):
 
     Returns the VDD and VSS Metal1 ends, the x of the V_REF link and the
     right edge."""
-    pitch = resistors.least_pitch()
+    _check_divider()
+    pitch = resistors.least_pitch(STRIP_WIDTH)
     stack_width, gap = _stacks()
     chains = []
     x = left
     for index in range(STRIPS // STACK):
         chains.append(resistors.chain(drawing, x, RESISTOR_Y, STACK,
-                                      STRIP_LENGTH, pitch=pitch,
+                                      STRIP_LENGTH, STRIP_WIDTH, pitch=pitch,
                                       descending=index % 2 == 0))
         x += stack_width + gap
 
@@ -243,7 +252,7 @@ def csl_bias_ref(name="csl_bias_ref"):
     lengths = (PAIR_LENGTH,) * PAIR_FINGERS
     mn1_left = snap_up(replica.width + R("Act.b") / 2)
     mn1, mn1_y = _nmos(drawing, mn1_left, PAIR_FINGER, lengths)
-    mn2, mn2_y = _nmos(drawing, mn1.right + space, FINGER, lengths)
+    mn2, mn2_y = _nmos(drawing, mn1.right + space, REF_FINGER, lengths)
     tail_x = []
     for device in (mn1, mn2):
         for index in (0, 2, 4):

@@ -6,6 +6,7 @@ import math
 from dataclasses import dataclass
 
 from zolin import devices, rules
+from zolin.design import STAGE
 from zolin import template as t
 from zolin.devices import END_STRIP, PAD, SHARED_STRIP, STRAP_WIDTH
 from zolin.drawing import Drawing, snap, snap_up
@@ -32,13 +33,13 @@ class ParameterError(ValueError):
 
 @dataclass(frozen=True)
 class StageSize:
-    gv: float = 5.0
-    wp: float = 8.0
-    lp: float = 1.0
-    wc: float = 2.0
-    lc: float = 0.13
-    wl: float = 0.5
-    ll: float = 0.5
+    gv: float = STAGE["gv"]
+    wp: float = STAGE["wp"]
+    lp: float = STAGE["lp"]
+    wc: float = STAGE["wc"]
+    lc: float = STAGE["lc"]
+    wl: float = STAGE["wl"]
+    ll: float = STAGE["ll"]
     source: str = CASCODE
     p_fingers: int = 2
     c_fingers: int = 2

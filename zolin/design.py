@@ -1,0 +1,69 @@
+# ------------------------------------------------------------------------------
+# zolin/design.py    committed table of design values
+# ------------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+TABLE = Path(__file__).with_name("design_values.toml")
+
+SECTIONS = {
+    "reference": ("k", "divider_strips", "strip_width", "strip_length"),
+    "stage":     ("gv", "wl", "ll", "wp", "lp", "wc", "lc"),
+    "bias":      ("pair_finger", "ref_finger", "pair_fingers", "pair_length",
+                  "mirror_width", "mirror_length", "copy_width",
+                  "copy_length", "row_length", "diode_width", "diode_length",
+                  "pull_up_width", "pull_up_length", "kick_length",
+                  "sense_length", "vbc_cap_length", "vbp_cap_length"),
+}
+COUNTS = ("divider_strips", "pair_fingers")
+
+
+class DesignError(ValueError):
+    pass
+
+
+def load(path=TABLE):
+    """Read the table; every section and value must be there, and no more."""
+    try:
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DesignError(f"{path}: {error}") from None
+    if set(table) != set(SECTIONS):
+        raise DesignError(f"{path}: sections {sorted(table)}, expected "
+                          f"{sorted(SECTIONS)}")
+    for section, names in SECTIONS.items():
+        values = table[section]
+        if set(values) != set(names):
+            missing = sorted(set(names) - set(values))
+            extra = sorted(set(values) - set(names))
+            raise DesignError(f"{path}: [{section}] misses {missing}, has "
+                              f"unknown {extra}")
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise DesignError(f"{path}: [{section}] {name} = {value!r} is "
+                                  "not a number")
+            if name in COUNTS and not isinstance(value, int):
+                raise DesignError(f"{path}: [{section}] {name} = {value} is "
+                                  "not a whole number")
+            if value <= 0:
+                raise DesignError(f"{path}: [{section}] {name} = {value} is "
+                                  "not positive")
+    return table
+
+
+def tap_after(reference):
+    """Strips above V_REF, from k and the strip count."""
+    strips = reference["divider_strips"]
+    above = strips * (1 - reference["k"])
+    if abs(above - round(above)) > 1e-9 or not 0 < round(above) < strips:
+        raise DesignError(f"k = {reference['k']} puts V_REF inside a strip "
+                          f"of a divider of {strips}")
+    return round(above)
+
+
+VALUES = load()
+REFERENCE = VALUES["reference"]
+STAGE = VALUES["stage"]
+BIAS = VALUES["bias"]
