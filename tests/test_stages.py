@@ -153,3 +153,31 @@ def test_drawn_m_c_drain_strip_matches_report():
     drain_width = gates[1][0] - gates[0][2]
     report = stages.drain_report(StageSize())
     assert drain_width * (y1 - y0) == pytest.approx(report.y.area_um2)
+
+
+# -- buffer --------------------------------------------------------------------
+def test_buffer_is_three_x1_bodies_wide():
+    width, _ = boundary(stages.csl_buf("probe"))
+    assert template.sites(width) == 3 * template.sites(
+        stages.plan(StageSize()).width)
+
+
+def test_buffer_labels_only_its_ports():
+    cell = stages.csl_buf("probe")
+    assert sorted({label.text for label in cell.labels}) == [
+        "A", "VBC", "VBP", "VDD", "VSS", "Y"]
+    assert sum(label.text == "A" for label in cell.labels) == 1
+
+
+def test_buffer_inner_net_is_not_a_pin():
+    cell = stages.csl_buf("probe")
+    pin = layers.pin("Metal2")
+    gate_y = stages.plan(StageSize()).gate_contact_y
+    metal2_pins = [p.bounding_box() for p in cell.polygons
+                   if (p.layer, p.datatype) == pin]
+    assert all(not (y0 < gate_y < y1) for (_, y0), (_, y1) in metal2_pins)
+
+
+def test_buffer_drive_must_be_a_whole_count():
+    with pytest.raises(ParameterError):
+        stages.csl_buf("probe", drive=0)

@@ -239,7 +239,8 @@ def csl_bias_ref(name="csl_bias_ref"):
 
     # replica x1 stage, its input on VSS
     size = stages.StageSize()
-    (a_x, ro_x), = stages.stage(drawing, 0, size, ports=False)
+    (a_x, ro_x), = stages.stage(drawing, 0, size, input=None,
+                                  output=None)
     replica = stages.plan(size)
 
     # A joined to M_L's source strap

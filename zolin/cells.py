@@ -15,6 +15,7 @@ class Entry(NamedTuple):
 # A tap flipped about Y would swap its VBP and VBC stripes
 LIBRARY = {
     "csl_inv_x1":   Entry(stages.csl_inv, "X Y"),
+    "csl_buf_x2":   Entry(stages.csl_buf, "X Y"),
     "csl_tap":      Entry(taps.csl_tap, "X"),
     "csl_bias_ref": Entry(bias.csl_bias_ref, "X Y"),
 }

@@ -266,10 +266,13 @@ def stage_width(size, drive=1):
 # Stage builder
 # ------------------------------------------------------------------------------
 
-def _body(drawing, x0, size, ports=True):
-    """One x1 body: current source, M_L and M_D; returns A and Y x."""
+def _body(drawing, x0, size, input="A", output="Y"):
+    """One x1 body: current source, M_L and M_D; returns A and Y x.
+
+    A net named None is drawn as a plain wire with no pin or label."""
     layout = plan(size)
-    signal = drawing.pin if ports else drawing.rect
+    input_wire = drawing.pin if input else drawing.rect
+    output_wire = drawing.pin if output else drawing.rect
     cascode = size.source == CASCODE
     half = R("Cnt.a") / 2
 
@@ -288,15 +291,15 @@ def _body(drawing, x0, size, ports=True):
     jog_bottom = gate_y - PAD / 2
     jog_top = gate_y + PAD / 2
     devices.strap(drawing, nmos.centre(1), max(low, _rail_clear()), high,
-                  up_to=jog_top, pin=ports)
+                  up_to=jog_top, pin=bool(output))
 
     # input A on M_L's gate contact
     input_x = x0 + layout.input_x
     drawing.square("Cont", input_x, gate_y, R("Cnt.a"))
-    signal("Metal1", input_x - PIN_WIDTH / 2, jog_bottom,
-           input_x + PIN_WIDTH / 2, A_TOP)
-    if ports:
-        drawing.label("Metal1", "A", input_x, gate_y, devices.INPUT)
+    input_wire("Metal1", input_x - PIN_WIDTH / 2, jog_bottom,
+               input_x + PIN_WIDTH / 2, A_TOP)
+    if input:
+        drawing.label("Metal1", input, input_x, gate_y, devices.INPUT)
 
     # M_D gate on the Y jog
     md_left, md_right = nmos.gates[1]
@@ -304,10 +307,10 @@ def _body(drawing, x0, size, ports=True):
     md_contact_x = min(max(output_x, md_left + R("Cnt.d") + half),
                        md_right - R("Cnt.d") - half)
     drawing.square("Cont", md_contact_x, gate_y, R("Cnt.a"))
-    signal("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
-           max(output_x + PIN_WIDTH / 2, md_contact_x + PAD / 2), jog_top)
-    if ports:
-        drawing.label("Metal1", "Y", output_x, gate_y, devices.OUTPUT)
+    output_wire("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
+                max(output_x + PIN_WIDTH / 2, md_contact_x + PAD / 2), jog_top)
+    if output:
+        drawing.label("Metal1", output, output_x, gate_y, devices.OUTPUT)
 
     # M_P: source, gate, drain, gate, source, gates on the VBP line
     pmos = devices.folded(drawing, x0 + layout.p_left, t.PMOS_BOTTOM,
@@ -328,7 +331,7 @@ def _body(drawing, x0, size, ports=True):
         devices.strap(drawing, pmos.centre(2), low, high,
                       up_to=devices.vdd_edge(), pin=True)
         devices.strap(drawing, output_x, low, min(high, below_pad),
-                      down_to=jog_bottom, pin=ports, width=PIN_WIDTH)
+                      down_to=jog_bottom, pin=bool(output), width=PIN_WIDTH)
         return input_x, output_x
 
     # X: M_P drain down to a bar under M_P's right source strap
@@ -350,7 +353,7 @@ def _body(drawing, x0, size, ports=True):
 
     c_high = cascode_device.top - R("Cnt.c")
     devices.strap(drawing, output_x, low, c_high, down_to=jog_bottom,
-                  pin=ports, width=PIN_WIDTH)
+                  pin=bool(output), width=PIN_WIDTH)
 
     bar_bottom, bar_top = _x_bar(size)
     left_x = cascode_device.centre(0)
@@ -364,29 +367,31 @@ def _body(drawing, x0, size, ports=True):
     return input_x, output_x
 
 
-def _join(drawing, net, xs, y, port):
-    """Metal2 bar with a Via1 on each body's pin, for drive 2 or more."""
+def join(drawing, net, xs, y, port):
+    """Metal2 bar with a Via1 on each x; a pin only if net is named."""
     half = R("V1.a") / 2 + R("M2.c1")
     for x in xs:
         drawing.square("Via1", x, y, R("V1.a"))
     width = max(R("M2.a"), R("V1.a") + 2 * R("M2.c"))
-    drawing.pin("Metal2", xs[0] - half, y - width / 2, xs[-1] + half,
-                y + width / 2)
-    drawing.label("Metal2", net, xs[0], y, port)
+    wire = drawing.pin if net else drawing.rect
+    wire("Metal2", xs[0] - half, y - width / 2, xs[-1] + half, y + width / 2)
+    if net:
+        drawing.label("Metal2", net, xs[0], y, port)
 
 
-def stage(drawing, x0, size, drive=1, ports=True):
+def stage(drawing, x0, size, drive=1, input="A", output="Y"):
     """Draw a stage of the given drive at x0; returns each body's A and Y x.
 
-    With ports false, A and Y are plain wires, as in the bias replica."""
+    A net named None is a plain wire, as in the bias replica or between
+    the stages of a buffer."""
     check_stage(size, drive)
     pitch = plan(size).width
-    pins = [_body(drawing, x0 + index * pitch, size, ports)
+    pins = [_body(drawing, x0 + index * pitch, size, input, output)
             for index in range(drive)]
     if drive > 1:
-        _join(drawing, "A", [a for a, _ in pins], plan(size).gate_contact_y,
-              devices.INPUT)
-        _join(drawing, "Y", [y for _, y in pins], Y_BAR_Y, devices.OUTPUT)
+        join(drawing, input, [a for a, _ in pins], plan(size).gate_contact_y,
+             devices.INPUT)
+        join(drawing, output, [y for _, y in pins], Y_BAR_Y, devices.OUTPUT)
     return pins
 
 
@@ -395,4 +400,22 @@ def csl_inv(name="csl_inv_x1", size=StageSize(), drive=1):
     drawing = Drawing(name)
     devices.frame(drawing, stage_width(size, drive))
     stage(drawing, 0, size, drive)
+    return drawing.cell
+
+
+def csl_buf(name="csl_buf_x2", size=StageSize(), drive=2):
+    """An x1 stage into a stage of the given drive; Y = A."""
+    check_stage(size, drive)
+    drawing = Drawing(name)
+    pitch = plan(size).width
+    devices.frame(drawing, pitch + stage_width(size, drive))
+
+    (_, inner), = stage(drawing, 0, size, input="A", output=None)
+    bodies = [_body(drawing, (1 + index) * pitch, size, None, "Y")
+              for index in range(drive)]
+
+    # the inner net runs on Metal2 from the x1 output to every input below
+    join(drawing, None, [inner] + [a for a, _ in bodies],
+         plan(size).gate_contact_y, devices.INPUT)
+    join(drawing, "Y", [y for _, y in bodies], Y_BAR_Y, devices.OUTPUT)
     return drawing.cell

@@ -1,0 +1,117 @@
+# csl_buf_x2.lef    written by zolin.lef from the generated layout
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO csl_buf_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN csl_buf_x2 0 0 ;
+  SIZE 14.4 BY 6.3 ;
+  SYMMETRY X Y ;
+  SITE zolin_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.83 0.835 1.09 1.34 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 6.1 0.445 6.3 1.145 ;
+        RECT 6.1 0.835 8.965 1.145 ;
+        RECT 8.705 0.835 8.965 2.47 ;
+        RECT 10.9 0.445 11.1 1.145 ;
+        RECT 10.9 0.835 13.765 1.145 ;
+        RECT 13.505 0.835 13.765 2.47 ;
+      LAYER Metal2 ;
+        RECT 8.69 1.5 13.78 1.7 ;
+    END
+  END Y
+  PIN VBC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.05 14.4 5.35 ;
+    END
+  END VBC
+  PIN VBP
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.57 14.4 5.87 ;
+    END
+  END VBP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 6.08 14.4 6.52 ;
+        RECT 0.155 1.67 0.355 6.18 ;
+        RECT 2.915 2.03 3.115 6.18 ;
+        RECT 4.955 1.67 5.155 6.18 ;
+        RECT 7.715 2.03 7.915 6.18 ;
+        RECT 9.755 1.67 9.955 6.18 ;
+        RECT 12.515 2.03 12.715 6.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 14.4 0.22 ;
+        RECT 0.42 0.12 0.62 0.65 ;
+        RECT 4.18 0.12 4.38 0.65 ;
+        RECT 5.22 0.12 5.42 0.65 ;
+        RECT 8.98 0.12 9.18 0.65 ;
+        RECT 10.02 0.12 10.22 0.65 ;
+        RECT 13.78 0.12 13.98 0.65 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.3 0.445 1.5 1.145 ;
+      RECT 1.3 0.835 4.165 1.145 ;
+      RECT 1.48 5.565 1.79 5.875 ;
+      RECT 1.535 1.52 1.735 5.28 ;
+      RECT 1.535 1.52 3.625 1.72 ;
+      RECT 3.425 1.52 3.625 2.85 ;
+      RECT 3.425 2.65 4.645 2.85 ;
+      RECT 3.88 5.045 4.19 5.355 ;
+      RECT 3.905 0.835 4.165 2.47 ;
+      RECT 4.445 1.52 4.645 2.85 ;
+      RECT 5.63 0.835 5.89 1.34 ;
+      RECT 6.28 5.565 6.59 5.875 ;
+      RECT 6.335 1.52 6.535 5.28 ;
+      RECT 6.335 1.52 8.425 1.72 ;
+      RECT 8.225 1.52 8.425 2.85 ;
+      RECT 8.225 2.65 9.445 2.85 ;
+      RECT 8.68 5.045 8.99 5.355 ;
+      RECT 9.245 1.52 9.445 2.85 ;
+      RECT 10.43 0.835 10.69 1.34 ;
+      RECT 11.08 5.565 11.39 5.875 ;
+      RECT 11.135 1.52 11.335 5.28 ;
+      RECT 11.135 1.52 13.225 1.72 ;
+      RECT 13.025 1.52 13.225 2.85 ;
+      RECT 13.025 2.65 14.245 2.85 ;
+      RECT 13.48 5.045 13.79 5.355 ;
+      RECT 14.045 1.52 14.245 2.85 ;
+    LAYER Metal2 ;
+      RECT 3.89 0.89 10.705 1.09 ;
+  END
+END csl_buf_x2
+
+END LIBRARY
