@@ -81,9 +81,11 @@ that the part is not built yet.
        ss and 125 °C for any Gv.
      - Replica-biased reference holding V_OH at k·VDD.
      - rows bias_voh_error and bias_start on the bias bench for the replica
-       loop (doc/bias.rst); the levels bench at -40, 27 and 125 °C is not
-       written
-     - bias part covered, levels open
+       loop (doc/bias.rst); rows voh, swing, nm_h, nm_l and headroom on the
+       levels bench at tt and ss, -40, 27 and 125 °C, with k = 0.72 and
+       Gv = 5 unchanged: NM_H is 0.107 V at ss and -40 °C and the headroom
+       0.106 V at ss and 125 °C (doc/levels.rst, Section 3)
+     - covered
    * - R7
      - high
      - The 7 µA to 14 µA window is used up by VDD and resistor corners alone.
@@ -98,14 +100,17 @@ that the part is not built yet.
      - high
      - md_diode_open with a floating gate passes swing and logic.
      - The fault ties M_D's gate to VSS and a voh row catches it.
-     - [[fault]] md_diode_open
-     - open
+     - [[fault]] md_diode_open, caught by spec:voh with VDD − V_OH of 0 V
+       to 0.3 mV (doc/levels.rst, Section 5)
+     - covered
    * - R9
      - medium
      - Headroom read from device names fails on an extracted netlist.
      - Headroom measured at the terminals with the output forced.
-     - levels bench and its pytest comparison
-     - open
+     - row headroom on the levels bench; compared once with the square-law
+       5 % point of M_P's ``vdss`` on the schematic, ratio 0.971 to 1.234
+       (study/levels/results.rst, tests/test_study_levels.py)
+     - covered
    * - R10
      - medium
      - The rule-table test passed any value at or above the kit's, so an
@@ -125,9 +130,10 @@ that the part is not built yet.
      - signoff lvs figure csl_inv_x1.area_um2 = 30.24 µm², 5.56 times
        sg13g2_inv_1, with the cascode M_C beside M_P (doc/template.rst).
        The extracted cascoded x1 keeps 117 mV to 125 mV of headroom at four
-       corner-temperatures (study/cascode/results.rst, Section 5). The
-       levels bench is not written.
-     - area covered, headroom bench open
+       corner-temperatures (study/cascode/results.rst, Section 5), and the
+       row headroom of the levels bench gives 0.106 V to 0.120 V at six
+       (doc/levels.rst).
+     - covered
    * - R12
      - high
      - At a fan-out of one the spike exceeds 0.5 I with no rated load defined.
@@ -262,9 +268,12 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        the VBC generator. The diode of csl_bias_ref gives VDD − 0.79 V to
        VDD − 0.95 V on the extracted cell (doc/bias.rst, Section 4), lower
        when hot, where M_P needs less, and M_P keeps 12 mV or more of
-       margin at ss and 125 °C (design review, Section 4). The static,
-       spike and levels benches are not written.
-     - covered by the study, benches open
+       margin at ss and 125 °C (design review, Section 4). The levels bench
+       gives 0.106 V to 0.120 V of headroom, and study/levels finds M_C 36 mV
+       to 170 mV below saturation at V_OH with the knee set by M_P
+       (doc/levels.rst, Section 4). The static and spike benches are not
+       written.
+     - covered by the study and the levels bench, static and spike open
    * - C2
      - high
      - A static bound of 0.05 I fails x4 cells, whose spread scales with the
@@ -396,3 +405,11 @@ The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt
 and 27 °C and 6.28 µA at ss and 125 °C, and the extracted cascoded slice
 draws the same (13.52 µA and 6.28 µA). The plan now states 13.5 µA at tt.
 The current window is for the bias work to set.
+
+The review found gv_inverted caught with NM_H of −0.24 V. On the extracted
+cells with the bias slice's replica exchanged as well, the gain of the
+transfer curve never reaches −1, and NM_H, taken at the steepest point, is
+−0.374 V to −0.316 V at six corner-temperatures (doc/levels.rst, Section 5).
+The md_diode_open patch leaves the replica's diode in place, because a
+replica with the same fault would hold the faulty stage at V_REF and hide
+it.

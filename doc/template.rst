@@ -89,15 +89,16 @@ row.
 =======
 
 The drawn cells are listed in the following table. The areas are signoff's
-lvs figures (``csl_inv_x1.area_um2``, ``csl_tap.area_um2`` and ``csl_bias_ref.area_um2``), which are the
-prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage of the
-2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The locked limits hold
-``csl_inv_x1.area_um2`` to the goal below.
+lvs figures (``csl_inv_x1.area_um2`` and the like for each cell), which
+are the prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage
+of the 2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The locked
+limits hold ``csl_inv_x1.area_um2`` to the goal below.
 
 ============  =====  =========  ===========  ==========================================
 cell          sites  width µm   area µm²     contents
 ============  =====  =========  ===========  ==========================================
 csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
+csl_buf_x2    30     14.40      90.72        an x1 stage into two x1 bodies joined on Metal2, the inner net on Metal2 at the gate contact height
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
 csl_bias_ref  145    69.60      438.48       replica bias (doc/bias.rst)
 ============  =====  =========  ===========  ==========================================

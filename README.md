@@ -13,11 +13,14 @@ The library holds the following cells at present.
 | cell         | function | sites | notes                                          |
 |--------------|----------|-------|------------------------------------------------|
 | csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um under a cascode M_C 2 um / 0.13 um, Gv = 5 |
+| csl_buf_x2   | Y = A    | 30    | an x1 stage into an x2 stage, current I + 2I   |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
 | csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
 
 The template is described in doc/template.rst, the bias slice in
-doc/bias.rst, and the open items are listed in signoff/pending.
+doc/bias.rst and the levels and noise margins in doc/levels.rst. The
+generator takes its design values from zolin/design_values.toml, and the
+open items are listed in signoff/pending.
 
 ## 2 Requirements
 
