@@ -72,8 +72,8 @@ this path (Section 5).
 =========
 
 The figures of the extracted x1 stage are listed in the following table.
-They come from the ``spec`` check of ``signoff run signoff/zolin.toml`` on
-the generated layouts of commit 6a3d66d with the bench added, at tt
+They come from the ``spec`` check of ``signoff run signoff/zolin.toml`` in
+the signoff stage of ``.ci/run`` on a fresh clone of commit c53c2f9, at tt
 (1.2 V) and ss (1.08 V, rppd and wires at wcs). All voltages are in volts.
 
 ======  =======  =====  ======  ======  ======  ======  ======  ======  ======  ======  ========  =====
