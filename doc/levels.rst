@@ -22,16 +22,16 @@ The design values are read by the generator from
 procedure of the model module writes it. The values that set the levels
 are listed in the following table.
 
-===============  ================  ==========================================
-quantity         value             drawn as
-===============  ================  ==========================================
-k                0.72              V_REF after 7 of 25 equal rppd strips
-Gv               5                 (W/L)_L / (W/L)_D with W_D = W_L
-M_L              0.50 µm / 0.50 µm one finger
-M_D              0.50 µm / 2.50 µm one finger, gate on Y
-M_P              8 µm / 1 µm       two fingers, gate on VBP
-M_C              2 µm / 0.13 µm    two fingers, gate on VBC
-===============  ================  ==========================================
+========  ==================  ======================================
+quantity  value               drawn as
+========  ==================  ======================================
+k         0.72                V_REF after 7 of 25 equal rppd strips
+Gv        5                   (W/L)_L / (W/L)_D with W_D = W_L
+M_L       0.50 µm / 0.50 µm   one finger
+M_D       0.50 µm / 2.50 µm   one finger, gate on Y
+M_P       8 µm / 1 µm         two fingers, gate on VBP
+M_C       2 µm / 0.13 µm      two fingers, gate on VBC
+========  ==================  ======================================
 
 Every row below passed with these values, so none was changed.
 
