@@ -73,24 +73,17 @@ def write_run(folder, values_of=lambda corner: TYPICAL):
 # Tolerance band
 # ------------------------------------------------------------------------------
 
+@pytest.mark.parametrize("build, measure", [
+    (with_threshold_ratio, threshold_ratio),
+    (with_headroom_ratio, headroom_ratio),
+], ids=["threshold", "headroom"])
 @pytest.mark.parametrize("value, inside", [
     (compare.LOW - STEP, False), (compare.LOW + STEP, True),
     (compare.HIGH - STEP, True), (compare.HIGH + STEP, False),
     (0.5, False), (2.0, False),
 ])
-def test_threshold_band(value, inside):
-    ratio = threshold_ratio(with_threshold_ratio(value))
-    assert ratio == pytest.approx(value, abs=1e-9)
-    assert compare.within(ratio) is inside
-
-
-@pytest.mark.parametrize("value, inside", [
-    (compare.LOW - STEP, False), (compare.LOW + STEP, True),
-    (compare.HIGH - STEP, True), (compare.HIGH + STEP, False),
-    (0.5, False), (2.0, False),
-])
-def test_headroom_band(value, inside):
-    ratio = headroom_ratio(with_headroom_ratio(value))
+def test_band(build, measure, value, inside):
+    ratio = measure(build(value))
     assert ratio == pytest.approx(value, abs=1e-9)
     assert compare.within(ratio) is inside
 
