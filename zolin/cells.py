@@ -4,7 +4,7 @@
 
 from typing import Callable, NamedTuple
 
-from zolin import bias, stages, taps
+from zolin import bias, restorer, stages, taps
 
 
 class Entry(NamedTuple):
@@ -16,6 +16,7 @@ class Entry(NamedTuple):
 LIBRARY = {
     "csl_inv_x1":   Entry(stages.csl_inv, "X Y"),
     "csl_buf_x2":   Entry(stages.csl_buf, "X Y"),
+    "csl2cmos_x1":  Entry(restorer.csl2cmos, "X Y"),
     "csl_tap":      Entry(taps.csl_tap, "X"),
     "csl_bias_ref": Entry(bias.csl_bias_ref, "X Y"),
 }

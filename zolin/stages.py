@@ -266,10 +266,12 @@ def stage_width(size, drive=1):
 # Stage builder
 # ------------------------------------------------------------------------------
 
-def _body(drawing, x0, size, input="A", output="Y"):
+def _body(drawing, x0, size, input="A", output="Y", diode=True):
     """One x1 body: current source, M_L and M_D; returns A and Y x.
 
-    A net named None is drawn as a plain wire with no pin or label."""
+    A net named None is drawn as a plain wire with no pin or label. With
+    diode False, M_D's gate is joined to M_L's instead of to Y, which makes
+    the restorer's M_I."""
     layout = plan(size)
     input_wire = drawing.pin if input else drawing.rect
     output_wire = drawing.pin if output else drawing.rect
@@ -301,14 +303,20 @@ def _body(drawing, x0, size, input="A", output="Y"):
     if input:
         drawing.label("Metal1", input, input_x, gate_y, devices.INPUT)
 
-    # M_D gate on the Y jog
+    # M_D gate on the Y jog, or on M_L's gate by a bar over the drain
     md_left, md_right = nmos.gates[1]
     output_x = x0 + layout.output_x
-    md_contact_x = min(max(output_x, md_left + R("Cnt.d") + half),
-                       md_right - R("Cnt.d") - half)
-    drawing.square("Cont", md_contact_x, gate_y, R("Cnt.a"))
+    jog_right = output_x + PIN_WIDTH / 2
+    if diode:
+        md_contact_x = min(max(output_x, md_left + R("Cnt.d") + half),
+                           md_right - R("Cnt.d") - half)
+        drawing.square("Cont", md_contact_x, gate_y, R("Cnt.a"))
+        jog_right = max(jog_right, md_contact_x + PAD / 2)
+    else:
+        drawing.rect("GatPoly", nmos.gates[0][1], nmos.top + R("Gat.d"),
+                     md_left, poly_top)
     output_wire("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
-                max(output_x + PIN_WIDTH / 2, md_contact_x + PAD / 2), jog_top)
+                jog_right, jog_top)
     if output:
         drawing.label("Metal1", output, output_x, gate_y, devices.OUTPUT)
 
