@@ -14,6 +14,7 @@ The library holds the following cells at present.
 |--------------|----------|-------|------------------------------------------------|
 | csl_inv_x1   | Y = !A   | 10    | M_P 8 um / 1 um under a cascode M_C 2 um / 0.13 um, Gv = 5 |
 | csl_buf_x2   | Y = A    | 30    | an x1 stage into an x2 stage, current I + 2I   |
+| csl2cmos_x1  | Y = A    | 33    | CSL levels in, full swing out; paired branches draw 2I in either state |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
 | csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
 
