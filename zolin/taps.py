@@ -15,9 +15,18 @@ TAP_SITES = 10
 # 12 fF for each x1 current source of a 25 um tap interval (5.2 sources).
 VBC_CAP_LENGTH = 1.60
 
+# Top of a VBC capacitor, whose gate contact on the VBC line keeps Cnt.e
+VBC_CAP_TOP = t.VBC_Y - R("Cnt.a") / 2 - R("Cnt.e")
+
 
 class TapError(ValueError):
     pass
+
+
+def shortest_gate():
+    """Shortest capacitor gate whose line pad keeps M1.b from the VDD straps."""
+    return (devices.PAD + 2 * R("M1.b") + devices.STRAP_WIDTH
+            - 2 * (R("Cnt.f") + R("Cnt.a") / 2))
 
 
 def _vdd_straps(drawing, device):
@@ -80,12 +89,9 @@ def substrate_tie(drawing, left, right, pin=False):
 
 def csl_tap(name="csl_tap", sites=TAP_SITES):
     width = sites * t.SITE_WIDTH
-    vbc_top = t.VBC_Y - R("Cnt.a") / 2 - R("Cnt.e")
     vbp_left = R("NW.c") + 2 * END_STRIP + VBC_CAP_LENGTH + R("Act.b")
     vbp_length = width - R("NW.c") - END_STRIP - vbp_left - END_STRIP
-    pad_room = devices.PAD + 2 * R("M1.b") + devices.STRAP_WIDTH - 2 * (
-        R("Cnt.f") + R("Cnt.a") / 2)
-    if vbp_length < pad_room - 1e-9:
+    if vbp_length < shortest_gate() - 1e-9:
         raise TapError(f"csl_tap of {sites} sites has no room for its VBP "
                        "capacitor")
     drawing = Drawing(name)
@@ -96,7 +102,7 @@ def csl_tap(name="csl_tap", sites=TAP_SITES):
     substrate_tie(drawing, R("NW.e"), width - R("NW.e"), pin=True)
 
     # decoupling of VBC and VBP to VDD
-    capacitor(drawing, R("NW.c"), vbc_top, VBC_CAP_LENGTH, t.VBC_Y)
+    capacitor(drawing, R("NW.c"), VBC_CAP_TOP, VBC_CAP_LENGTH, t.VBC_Y)
     capacitor(drawing, vbp_left, t.PMOS_TOP, vbp_length, t.VBP_Y)
 
     # stripes that join the rows
