@@ -1,0 +1,59 @@
+# csl_fill_8.lef    written by zolin.lef from the generated layout
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+MACRO csl_fill_8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN csl_fill_8 0 0 ;
+  SIZE 3.84 BY 6.3 ;
+  SYMMETRY X Y ;
+  SITE zolin_site ;
+  PIN VBC
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.05 3.84 5.35 ;
+    END
+  END VBC
+  PIN VBP
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal2 ;
+        RECT 0 5.57 3.84 5.87 ;
+    END
+  END VBP
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 6.08 3.84 6.52 ;
+        RECT 0.36 1.58 0.56 6.18 ;
+        RECT 2.41 1.58 2.61 6.18 ;
+        RECT 3.28 1.58 3.48 6.18 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 3.84 0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.33 5.045 1.64 5.355 ;
+      RECT 2.79 5.565 3.1 5.875 ;
+  END
+END csl_fill_8
+
+END LIBRARY
