@@ -21,6 +21,11 @@ EDGE = R("NW.c")
 # keeps Cnt.e from its Activ
 WIDTH = round(taps.VBC_CAP_TOP - t.PMOS_BOTTOM, 6)
 
+# One capacitor needs two end strips and the shortest gate, 1.17 um, between
+# the edges, and two on one Activ need 2.04 um. Fills of 1 to 3 sites are
+# therefore drawn without a capacitor (rails, wells and lines only), 4 and 5
+# sites hold the VBC capacitor alone, and 6 sites or more hold both.
+
 
 class FillError(ValueError):
     pass
@@ -29,10 +34,6 @@ class FillError(ValueError):
 class Gate(NamedTuple):
     width: float
     length: float
-
-    @property
-    def area(self):
-        return self.width * self.length
 
 
 class Plan(NamedTuple):
