@@ -91,8 +91,10 @@ row.
 The drawn cells are listed in the following table. The areas are signoff's
 lvs figures (``csl_inv_x1.area_um2`` and the like for each cell), which
 are the prBoundary areas, from the ``signoff run signoff/zolin.toml`` stage
-of the 2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The locked
-limits hold ``csl_inv_x1.area_um2`` to the goal below.
+of the 2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The fill areas
+come from ``signoff run signoff/zolin.toml --only
+drc,lvs,pex,lef,abutment,original,rebuilt`` on the layout of commit
+6cc9dfb. The locked limits hold ``csl_inv_x1.area_um2`` to the goal below.
 
 ============  =====  =========  ===========  ==========================================
 cell          sites  width µm   area µm²     contents
@@ -101,6 +103,10 @@ csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 
 csl_buf_x2    30     14.40      90.72        an x1 stage into two x1 bodies joined on Metal2, the inner net on Metal2 at the gate contact height
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
 csl_bias_ref  145    69.60      438.48       replica bias (doc/bias.rst)
+csl_fill_1    1      0.48       3.024        rails, wells and the VBP and VBC lines only
+csl_fill_2    2      0.96       6.048        rails, wells and the VBP and VBC lines only
+csl_fill_4    4      1.92       12.096       PMOS capacitor 3.48 µm / 0.62 µm on VBC
+csl_fill_8    8      3.84       24.192       PMOS capacitors 3.48 µm / 1.67 µm on VBC and 3.48 µm / 0.49 µm on VBP, on one Activ
 ============  =====  =========  ===========  ==========================================
 
 The goal for the x1 slice is 6 times the area of ``sg13g2_inv_1``
@@ -179,6 +185,51 @@ tt        -40 °C   48.7 fF     70.1 fF     13.5 fF
 ss        -40 °C   45.9 fF     68.0 fF     13.1 fF
 ss        125 °C   41.4 fF     65.8 fF     12.6 fF
 ========  =======  ==========  ==========  =====================
+
+4.4 Fill
+--------
+
+``csl_fill_1``, ``csl_fill_2``, ``csl_fill_4`` and ``csl_fill_8`` are drawn
+by ``csl_fill`` in ``zolin/fill.py`` and keep wells, rails and both bias
+lines continuous across the gaps of a row. They have no well or substrate
+ties and no signal pins, and their ports are VDD, VSS, VBP and VBC. Their
+decoupling is the tap's PMOS capacitor, with source, drain and body on VDD
+and the gate contacted onto its line. Each capacitor keeps NW.c from both
+cell edges, as in ``csl_tap``, so a fill can be placed beside any slice and
+flipped either way (LEF SYMMETRY X Y).
+
+A capacitor needs two end strips of 0.34 µm and a gate of at least 0.49 µm,
+at which the gate contact's Metal1 pad keeps M1.b from the VDD straps. That
+is 1.17 µm of Activ, and with NW.c on both sides it does not fit in 1, 2 or
+3 sites, so ``csl_fill_1`` and ``csl_fill_2`` hold no device. From 4 sites a
+VBC capacitor fits. From 6 sites the VBC and VBP gates share one Activ
+around a VDD strip, which saves Act.b and one end strip against two Activs
+and holds the VBP gate to the VBC gate's 3.48 µm. VBP then gets the
+shortest gate and VBC the rest, because each slice's own M_P already gives
+VBP about 79 fF. A slice puts about twice as much charge on VBC (0.6 fC
+against 0.3 fC per output edge, ``study/cascode/results.rst``, Section 4)
+and gives VBC only about 3 fF of its own.
+
+The capacitance of the extracted fills at the operating point is given in
+the following table, from ``study/fill/fillcap.sp`` (``run.sh``, VBC at
+VDD − 0.85 V, results in ``study/fill/results.rst``, Section 2).
+
+============  ====  =========  ==========  ==========  ==========
+cell          line  tt 27 °C   tt -40 °C   ss -40 °C   ss 125 °C
+============  ====  =========  ==========  ==========  ==========
+csl_fill_1    VBC   0.14 fF    0.14 fF     0.14 fF     0.14 fF
+csl_fill_1    VBP   0.15 fF    0.15 fF     0.15 fF     0.15 fF
+csl_fill_2    VBC   0.26 fF    0.26 fF     0.26 fF     0.26 fF
+csl_fill_2    VBP   0.28 fF    0.28 fF     0.28 fF     0.28 fF
+csl_fill_4    VBC   25.9 fF    26.3 fF     25.5 fF     24.7 fF
+csl_fill_4    VBP   0.58 fF    0.58 fF     0.58 fF     0.58 fF
+csl_fill_8    VBC   71.1 fF    72.1 fF     70.0 fF     67.7 fF
+csl_fill_8    VBP   19.6 fF    20.3 fF     19.2 fF     17.5 fF
+============  ====  =========  ==========  ==========  ==========
+
+Without a gate on a line, a fill adds only the wiring of that line. The
+study gives the same figures by hand from the tap's capacitance per gate
+area, which the simulation meets within 3.4 %.
 
 5 Ports
 =======

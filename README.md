@@ -16,11 +16,12 @@ The library holds the following cells at present.
 | csl_buf_x2   | Y = A    | 30    | an x1 stage into an x2 stage, current I + 2I   |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
 | csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
+| csl_fill_N   | none     | 1, 2, 4, 8 | rails, wells and lines, with VBC decoupling from 4 sites and VBP decoupling at 8 sites |
 
-The template is described in doc/template.rst, the bias slice in
-doc/bias.rst and the levels and noise margins in doc/levels.rst. The
-generator takes its design values from zolin/design_values.toml, and the
-open items are listed in signoff/pending.
+The template and the fill cells are described in doc/template.rst, the
+bias slice in doc/bias.rst and the levels and noise margins in
+doc/levels.rst. The generator takes its design values from
+zolin/design_values.toml, and the open items are listed in signoff/pending.
 
 ## 2 Requirements
 
