@@ -174,3 +174,83 @@ def step_response(time, drive, values, late, settled, trust):
 
     quiet = last_exit(time, values, final, settled * step, begin)
     return StepResponse(step, overshoot, ringing, quiet <= time[-1] - trust)
+
+
+# ------------------------------------------------------------------------------
+# Edges and peaks
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    """A source's move between its two levels.
+
+    start is the last sample at the old level and end the first at the new."""
+    start: float
+    end: float
+    rising: bool
+    samples: int
+
+
+def edges(time, source, tolerance):
+    """Moves of a two-level source, each level held within tolerance (a
+    share of the swing) of the source's least or greatest value."""
+    low, high = min(source), max(source)
+    swing = high - low
+    if swing <= 0:
+        raise WaveformError("source never moves")
+    band = tolerance * swing
+
+    def level(value):
+        if abs(value - low) <= band:
+            return False
+        if abs(value - high) <= band:
+            return True
+        return None
+
+    state = level(source[0])
+    if state is None:
+        raise WaveformError("source starts between its levels")
+    found, last = [], 0
+    for index, value in enumerate(source):
+        now = level(value)
+        if now is None:
+            continue
+        if now != state:
+            found.append(Edge(time[last], time[index], now, index - last - 1))
+            state = now
+        last = index
+    if level(source[-1]) is None:
+        raise WaveformError("source ends between its levels")
+    return found
+
+
+def window(time, values, begin, end):
+    """Samples from begin to end, both included."""
+    chosen = [value for moment, value in zip(time, values)
+              if begin <= moment <= end]
+    if len(chosen) < 2:
+        raise WaveformError(f"fewer than two samples from {begin:.4g} s to "
+                            f"{end:.4g} s")
+    return chosen
+
+
+def mean(time, values, begin, end):
+    """Time average from begin to end, over the samples in between."""
+    pairs = [(moment, value) for moment, value in zip(time, values)
+             if begin <= moment <= end]
+    if len(pairs) < 2:
+        raise WaveformError(f"fewer than two samples from {begin:.4g} s to "
+                            f"{end:.4g} s")
+    area = sum((t1 - t0) * (v0 + v1) / 2
+               for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]))
+    return area / (pairs[-1][0] - pairs[0][0])
+
+
+def peak_deviation(time, values, begin, end, reference):
+    """Greatest deviation from reference, either way, with its sign.
+
+    An upward and a downward deviation of equal size give the upward one."""
+    chosen = window(time, values, begin, end)
+    above = max(chosen) - reference
+    below = min(chosen) - reference
+    return above if above >= -below else below
