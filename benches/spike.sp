@@ -25,8 +25,8 @@ xtap4 vdd 0 vbp_line vbc_line csl_tap
 * Sources
 * ------------------------------------------------------------------------------
 * Every source rises at 2.5 ns and falls at 14.5 ns. Each phase lasts 12 ns
-* because a rising x1 output at ss and 125 C still carries a tail of
-* current 8 ns after its edge.
+* because the current after a rising x1 output settles slowly, most at ss
+* and 125 C, and spike_measure.py needs it still for the last 2 ns.
 vcsl  csl  0 pwl(0 {low} 2.5n {low} 2.6n {high} 14.5n {high} 14.6n {low})
 vkit  kit  0 pwl(0 0 2.5n 0 2.6n {vdd} 14.5n {vdd} 14.6n 0)
 
