@@ -266,6 +266,56 @@ def test_short_run_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Edges and excursions
+# ------------------------------------------------------------------------------
+
+def test_edges_start_on_the_last_held_sample():
+    times = [0, 1e-9, 2e-9, 2.0001e-9, 2.1e-9, 3e-9, 4e-9, 4.1e-9, 5e-9]
+    values = [0.08, 0.08, 0.08, 0.0801, 0.86, 0.86, 0.86, 0.08, 0.08]
+    found = waveform.edges(times, values)
+    assert [(edge.index, edge.time, edge.rising) for edge in found] == [
+        (2, 2e-9, True), (6, 4e-9, False)]
+
+
+def test_edge_from_the_first_sample_starts_there():
+    found = waveform.edges([0, 1e-9, 2e-9], [0.08, 0.86, 0.86])
+    assert [(edge.index, edge.rising) for edge in found] == [(0, True)]
+
+
+def test_flat_signal_has_no_edge():
+    with pytest.raises(WaveformError, match="never moves"):
+        waveform.edges([0, 1e-9], [0.08, 0.08])
+
+
+def test_value_between_samples_is_interpolated():
+    assert waveform.value_at([0, 1e-9, 2e-9], [0, 1, 3],
+                             1.5e-9) == pytest.approx(2)
+
+
+@pytest.mark.parametrize("moment", [-1e-9, 3e-9])
+def test_value_outside_the_run_fails(moment):
+    with pytest.raises(WaveformError, match="outside the run"):
+        waveform.value_at([0, 1e-9, 2e-9], [0, 1, 3], moment)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0, 2, -3, 0], -3), ([0, -3, 2, 0], -3), ([0, 3, -2, 0], 3),
+    ([0, -2, 3, 0], 3)])
+def test_excursion_keeps_the_sign_of_the_greater(values, expected):
+    times = [0, 1, 2, 3]
+    assert waveform.excursion(times, values, 0, 0, 3) == expected
+
+
+def test_excursion_counts_the_interpolated_start():
+    assert waveform.excursion([0, 1, 2], [4, 0, 0], 0, 0.5, 2) == 2
+
+
+def test_backward_window_fails():
+    with pytest.raises(WaveformError, match="backwards"):
+        waveform.excursion([0, 1, 2], [0, 1, 0], 0, 2, 1)
+
+
+# ------------------------------------------------------------------------------
 # Missing and garbled files
 # ------------------------------------------------------------------------------
 

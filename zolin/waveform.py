@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# zolin/waveform.py    settling and overshoot of simulated waveforms
+# zolin/waveform.py    settling, edges and excursions of simulated waveforms
 # ------------------------------------------------------------------------------
 
 import math
@@ -27,6 +27,14 @@ class Settling:
     time: float
     window: float
     trusted: bool
+
+
+@dataclass(frozen=True)
+class Edge:
+    """Start of an edge of a two-level signal: its last held sample."""
+    index: int
+    time: float
+    rising: bool
 
 
 @dataclass(frozen=True)
@@ -174,3 +182,67 @@ def step_response(time, drive, values, late, settled, trust):
 
     quiet = last_exit(time, values, final, settled * step, begin)
     return StepResponse(step, overshoot, ringing, quiet <= time[-1] - trust)
+
+
+# ------------------------------------------------------------------------------
+# Edges and excursions
+# ------------------------------------------------------------------------------
+
+def edges(time, values, held=1e-6):
+    """Edges of a signal that moves between two levels.
+
+    An edge is found where the signal crosses the middle of its range. The
+    level before it is the lowest value (highest before a falling edge)
+    since the previous crossing, and the edge starts at the last sample
+    before the crossing that lies within held times the swing of that
+    level."""
+    low, high = min(values), max(values)
+    swing = high - low
+    if swing <= 0:
+        raise WaveformError("signal never moves, so it has no edge")
+    middle = (low + high) / 2
+    still = held * swing
+
+    found = []
+    previous = 0
+    for index in range(1, len(values)):
+        before, after = values[index - 1] - middle, values[index] - middle
+        if before < 0 <= after or before >= 0 > after:
+            rising = after >= 0
+            segment = values[previous:index]
+            level = min(segment) if rising else max(segment)
+            start = index - 1
+            while abs(values[start] - level) > still:
+                start -= 1
+            found.append(Edge(start, time[start], rising))
+            previous = index
+    return found
+
+
+def value_at(time, values, moment):
+    """Value at moment, interpolated between samples."""
+    if not time[0] <= moment <= time[-1]:
+        raise WaveformError(f"{moment:.6g} s lies outside the run, "
+                            f"{time[0]:.6g} s to {time[-1]:.6g} s")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            earlier, later = time[index - 1], time[index]
+            if later == earlier:
+                return values[index]
+            share = (moment - earlier) / (later - earlier)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def excursion(time, values, reference, start, stop):
+    """Largest signed departure from reference from start to stop.
+
+    The value at start is interpolated, so that a departure that is over
+    by the first sample after start still counts there."""
+    if stop < start:
+        raise WaveformError(f"window from {start:.6g} s to {stop:.6g} s "
+                            "runs backwards")
+    departures = [value_at(time, values, start) - reference]
+    departures += [value - reference for moment, value in zip(time, values)
+                   if start < moment <= stop]
+    return max(departures, key=abs)
