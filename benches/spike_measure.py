@@ -105,8 +105,8 @@ def spikes(table, trace, band):
         before = static(table, trace.name, edge.start, earliest, band)
         output = output_move(table, trace, edge.start, following)
         begin = edge.end if trace.stepped else edge.start
-        deviation = waveform.peak_deviation(table.time, table[trace.name],
-                                            begin, following, before)
+        deviation = waveform.excursion(table.time, table[trace.name],
+                                       before, begin, following)
         result.append(Spike(output, before, deviation))
         earliest = edge.end
 

@@ -126,20 +126,15 @@ def figures(path):
 def test_greater_deviation_either_way_wins(first, second, expected):
     times = [0, 1, 2, 3, 4]
     values = [1.0, 1.0 + first, 1.0, 1.0 + second, 1.0]
-    assert waveform.peak_deviation(times, values, 0, 4, 1.0) == \
+    assert waveform.excursion(times, values, 1.0, 0, 4) == \
         pytest.approx(expected)
 
 
 def test_deviation_outside_the_window_is_ignored():
     times = [0, 1, 2, 3, 4]
     values = [1.0, 5.0, 1.0, 1.2, 1.0]
-    assert waveform.peak_deviation(times, values, 2, 4, 1.0) == \
+    assert waveform.excursion(times, values, 1.0, 2, 4) == \
         pytest.approx(0.2)
-
-
-def test_window_with_one_sample_fails():
-    with pytest.raises(WaveformError, match="fewer than two"):
-        waveform.peak_deviation([0, 1, 2], [1, 2, 1], 0.5, 1.5, 1.0)
 
 
 def test_edges_of_a_two_level_source():

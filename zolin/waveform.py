@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# zolin/waveform.py    settling and overshoot of simulated waveforms
+# zolin/waveform.py    settling, edges and excursions of simulated waveforms
 # ------------------------------------------------------------------------------
 
 import math
@@ -27,6 +27,17 @@ class Settling:
     time: float
     window: float
     trusted: bool
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A move of a two-level signal: index and time of its last sample at
+    the old level, time of its first at the new, and the samples between."""
+    index: int
+    start: float
+    end: float
+    rising: bool
+    samples: int
 
 
 @dataclass(frozen=True)
@@ -177,27 +188,19 @@ def step_response(time, drive, values, late, settled, trust):
 
 
 # ------------------------------------------------------------------------------
-# Edges and peaks
+# Edges and excursions
 # ------------------------------------------------------------------------------
 
-@dataclass(frozen=True)
-class Edge:
-    """A source's move between its two levels.
+def edges(time, values, tolerance=1e-6):
+    """Moves of a two-level signal between its least and greatest value.
 
-    start is the last sample at the old level and end the first at the new."""
-    start: float
-    end: float
-    rising: bool
-    samples: int
-
-
-def edges(time, source, tolerance):
-    """Moves of a two-level source, each level held within tolerance (a
-    share of the swing) of the source's least or greatest value."""
-    low, high = min(source), max(source)
+    A sample within tolerance (a share of the swing) of either value holds
+    that level. Each edge starts on the last sample at the old level and
+    ends on the first at the new one."""
+    low, high = min(values), max(values)
     swing = high - low
     if swing <= 0:
-        raise WaveformError("source never moves")
+        raise WaveformError("signal never moves, so it has no edge")
     band = tolerance * swing
 
     def level(value):
@@ -207,20 +210,21 @@ def edges(time, source, tolerance):
             return True
         return None
 
-    state = level(source[0])
+    state = level(values[0])
     if state is None:
-        raise WaveformError("source starts between its levels")
+        raise WaveformError("signal starts between its levels")
     found, last = [], 0
-    for index, value in enumerate(source):
+    for index, value in enumerate(values):
         now = level(value)
         if now is None:
             continue
         if now != state:
-            found.append(Edge(time[last], time[index], now, index - last - 1))
+            found.append(Edge(last, time[last], time[index], now,
+                              index - last - 1))
             state = now
         last = index
-    if level(source[-1]) is None:
-        raise WaveformError("source ends between its levels")
+    if level(values[-1]) is None:
+        raise WaveformError("signal ends between its levels")
     return found
 
 
@@ -246,11 +250,30 @@ def mean(time, values, begin, end):
     return area / (pairs[-1][0] - pairs[0][0])
 
 
-def peak_deviation(time, values, begin, end, reference):
-    """Greatest deviation from reference, either way, with its sign.
+def value_at(time, values, moment):
+    """Value at moment, interpolated between samples."""
+    if not time[0] <= moment <= time[-1]:
+        raise WaveformError(f"{moment:.6g} s lies outside the run, "
+                            f"{time[0]:.6g} s to {time[-1]:.6g} s")
+    for index in range(1, len(time)):
+        if time[index] >= moment:
+            earlier, later = time[index - 1], time[index]
+            if later == earlier:
+                return values[index]
+            share = (moment - earlier) / (later - earlier)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
 
-    An upward and a downward deviation of equal size give the upward one."""
-    chosen = window(time, values, begin, end)
-    above = max(chosen) - reference
-    below = min(chosen) - reference
-    return above if above >= -below else below
+
+def excursion(time, values, reference, start, stop):
+    """Largest signed departure from reference from start to stop.
+
+    The value at start is interpolated, so that a departure that is over
+    by the first sample after start still counts there."""
+    if stop < start:
+        raise WaveformError(f"window from {start:.6g} s to {stop:.6g} s "
+                            "runs backwards")
+    departures = [value_at(time, values, start) - reference]
+    departures += [value - reference for moment, value in zip(time, values)
+                   if start < moment <= stop]
+    return max(departures, key=abs)
