@@ -5,6 +5,7 @@ vbp: bias lines while a 400-slice block switches one way
 
 .param slices  = 400
 .param taps    = {floor(slices / 5)}
+.param fills   = {floor((10 * slices + 23) / 24)}
 .param low     = 0.08
 .param high    = {0.72 * vdd}
 
@@ -60,6 +61,21 @@ vtapc vbc ctap 0
 xtap  vdd 0 ptap ctap csl_tap
 ftapp vbp 0 vtapp {taps - 1}
 ftapc vbc 0 vtapc {taps - 1}
+
+* ------------------------------------------------------------------------------
+* Fill, one csl_fill_8 for every 24 sites of x1 slices
+* ------------------------------------------------------------------------------
+vfillp vbp pfill 0
+vfillc vbc cfill 0
+xfill  vdd 0 pfill cfill csl_fill_8
+ffillp vbp 0 vfillp {fills - 1}
+ffillc vbc 0 vfillc {fills - 1}
+
+* The narrower fills close the gaps of a placed row, one of each here, and
+* the rule does not count them.
+xgap1  vdd 0 vbp vbc csl_fill_1
+xgap2  vdd 0 vbp vbc csl_fill_2
+xgap4  vdd 0 vbp vbc csl_fill_4
 
 * ------------------------------------------------------------------------------
 * Static slices on the same lines, input low and input high

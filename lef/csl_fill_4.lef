@@ -35,8 +35,8 @@ MACRO csl_fill_4
     PORT
       LAYER Metal1 ;
         RECT 0 6.08 1.92 6.52 ;
-        RECT 0.36 1.58 0.56 6.18 ;
-        RECT 1.36 1.58 1.56 6.18 ;
+        RECT 0.155 1.67 0.355 6.18 ;
+        RECT 1.565 1.67 1.765 6.18 ;
     END
   END VDD
   PIN VSS
@@ -50,7 +50,7 @@ MACRO csl_fill_4
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.805 5.045 1.115 5.355 ;
+      RECT 0.805 5.565 1.115 5.875 ;
   END
 END csl_fill_4
 

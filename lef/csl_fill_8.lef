@@ -35,9 +35,9 @@ MACRO csl_fill_8
     PORT
       LAYER Metal1 ;
         RECT 0 6.08 3.84 6.52 ;
-        RECT 0.36 1.58 0.56 6.18 ;
-        RECT 2.41 1.58 2.61 6.18 ;
-        RECT 3.28 1.58 3.48 6.18 ;
+        RECT 0.155 1.58 0.355 6.18 ;
+        RECT 1.395 1.58 1.595 6.18 ;
+        RECT 3.485 1.58 3.685 6.18 ;
     END
   END VDD
   PIN VSS
@@ -51,8 +51,8 @@ MACRO csl_fill_8
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.33 5.045 1.64 5.355 ;
-      RECT 2.79 5.565 3.1 5.875 ;
+      RECT 0.72 5.045 1.03 5.355 ;
+      RECT 2.385 5.565 2.695 5.875 ;
   END
 END csl_fill_8
 

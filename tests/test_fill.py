@@ -107,19 +107,27 @@ def test_activ_keeps_clear_of_both_edges(name):
 
 
 def test_narrow_fills_hold_no_device():
-    for sites in (1, 2, 3):
+    for sites in (1, 2):
         assert fill.plan(sites).vbc is None and fill.plan(sites).vbp is None
-    assert fill.plan(4).vbp is None
+    for sites in (3, 4):
+        assert fill.plan(sites).vbc is None
+
+
+def test_vbp_takes_two_thirds_of_a_pair():
+    sizes = fill.plan(8)
+    total = sizes.vbc.length + sizes.vbp.length
+    assert sizes.vbp.length / total == pytest.approx(fill.VBP_SHARE, abs=0.01)
+    assert sizes.vbc.width == sizes.vbp.width == fill.WIDTH
 
 
 # -- room just at and just past each step -----------------------------------
-# With 4 sites the VBC capacitor needs 1.17 um between the edges, and with
-# 6 sites the pair needs 2.04 um.
+# With 3 sites the VBP capacitor needs 1.17 um between the edges, and with
+# 5 sites the pair needs 2.04 um.
 @pytest.mark.parametrize("sites, edge, vbc, vbp", [
-    (4, 0.375, 0.49, None),
-    (4, 0.380, None, None),
-    (6, 0.420, 0.49, 0.49),
-    (6, 0.425, 1.35, None),
+    (3, 0.135, None, 0.49),
+    (3, 0.140, None, None),
+    (5, 0.180, 0.49, 0.49),
+    (5, 0.185, None, 1.35),
 ])
 def test_room_at_each_step(monkeypatch, sites, edge, vbc, vbp):
     monkeypatch.setattr(fill, "EDGE", edge)

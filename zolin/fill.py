@@ -8,23 +8,30 @@ from typing import NamedTuple
 from zolin import devices, rules, taps
 from zolin import template as t
 from zolin.devices import END_STRIP, SHARED_STRIP
-from zolin.drawing import GRID, Drawing
+from zolin.drawing import GRID, Drawing, snap_up
 
 R = rules.value
 
-# The capacitors keep NW.c from both cell edges, as csl_tap does. That is
-# more than the Act.b / 2 that the logic slices keep, so a fill may stand
-# beside any slice, flipped either way, and still meet Act.b.
-EDGE = R("NW.c")
+# The capacitors keep Act.b / 2 from both cell edges, as the logic slices
+# do. NWell runs on through every neighbour, and a fill never ends a row,
+# because a row starts and ends with csl_tap.
+EDGE = snap_up(R("Act.b") / 2)
 
-# Every gate is as wide as the VBC capacitor, whose contact on the VBC line
-# keeps Cnt.e from its Activ
+# A gate on VBC is no taller than the VBC capacitor of the tap, whose contact
+# on the VBC line keeps Cnt.e from its Activ. A capacitor on VBP alone fills
+# the PMOS band.
 WIDTH = round(taps.VBC_CAP_TOP - t.PMOS_BOTTOM, 6)
+VBP_WIDTH = round(t.PMOS_TOP - t.PMOS_BOTTOM, 6)
+
+# VBP takes two thirds of the gate length of a pair. The vbp bench moves a
+# static slice's current mostly through VBP, and the VBC capacitance of the
+# taps already meets the 12 fF per x1 source of the plan.
+VBP_SHARE = 2 / 3
 
 # One capacitor needs two end strips and the shortest gate, 1.17 um, between
-# the edges, and two on one Activ need 2.04 um. Fills of 1 to 3 sites are
-# therefore drawn without a capacitor (rails, wells and lines only), 4 and 5
-# sites hold the VBC capacitor alone, and 6 sites or more hold both.
+# the edges, and two on one Activ need 2.04 um. Fills of 1 and 2 sites are
+# therefore drawn without a capacitor (rails, wells and lines only), 3 to 4
+# sites hold a VBP capacitor alone, and 5 sites or more hold both.
 
 
 class FillError(ValueError):
@@ -67,9 +74,9 @@ def _site_count(sites):
 def plan(sites):
     """Capacitor gates of a fill of the given width in sites.
 
-    A width with room for one capacitor gets the VBC one. A wider fill gives
-    VBP the shortest gate that its line pad allows and VBC the rest, since
-    every slice's own M_P already holds VBP."""
+    A width with room for one capacitor gets a VBP one of the full PMOS
+    band. A wider fill puts a VBC and a VBP gate on one Activ, VBP taking
+    VBP_SHARE of the gate length and neither less than the shortest gate."""
     count = _site_count(sites)
     room = count * t.SITE_WIDTH - 2 * EDGE
     shortest = _even_grid(taps.shortest_gate(), up=True)
@@ -78,15 +85,20 @@ def plan(sites):
     if room < 2 * END_STRIP + shortest - 1e-9:
         return Plan(count, None, None)
 
-    # VBC alone
+    # VBP alone
     pair = 2 * END_STRIP + SHARED_STRIP
     if room < pair + 2 * shortest - 1e-9:
         length = _even_grid(room - 2 * END_STRIP)
-        return Plan(count, Gate(WIDTH, length), None)
+        return Plan(count, None, Gate(VBP_WIDTH, length))
 
-    # VBC and the shortest VBP
-    length = _even_grid(room - pair - shortest)
-    return Plan(count, Gate(WIDTH, length), Gate(WIDTH, shortest))
+    # VBC and VBP on one Activ
+    total = room - pair
+    vbp = max(_even_grid(VBP_SHARE * total), shortest)
+    vbc = _even_grid(total - vbp)
+    if vbc < shortest - 1e-9:
+        vbc = shortest
+        vbp = _even_grid(total - vbc)
+    return Plan(count, Gate(WIDTH, vbc), Gate(WIDTH, vbp))
 
 
 def _pair(drawing, left, vbc_length, vbp_length):
@@ -112,10 +124,9 @@ def csl_fill(name, sites):
     drawing = Drawing(name)
     devices.frame(drawing, sizes.sites * t.SITE_WIDTH)
 
-    # decoupling of VBC, and of VBP where there is room
-    if sizes.vbp:
+    # decoupling of VBP, and of VBC where there is room
+    if sizes.vbc:
         _pair(drawing, EDGE, sizes.vbc.length, sizes.vbp.length)
-    elif sizes.vbc:
-        taps.capacitor(drawing, EDGE, taps.VBC_CAP_TOP, sizes.vbc.length,
-                       t.VBC_Y)
+    elif sizes.vbp:
+        taps.capacitor(drawing, EDGE, t.PMOS_TOP, sizes.vbp.length, t.VBP_Y)
     return drawing.cell
