@@ -101,13 +101,13 @@ cell          sites  width µm   area µm²     contents
 ============  =====  =========  ===========  ==========================================
 csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
 csl_buf_x2    30     14.40      90.72        an x1 stage into two x1 bodies joined on Metal2, the inner net on Metal2 at the gate contact height
-csl2cmos_x1   33     15.84      99.79        an x1 stage, two M_I branches on x1 current sources, a CMOS inverter (Section 4.5)
+csl2cmos_x1   33     15.84      99.79        an x1 stage, two M_I branches on x1 current sources, a CMOS inverter (Section 4.6)
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
 csl_bias_ref  145    69.60      438.48       replica bias (doc/bias.rst)
 csl_fill_1    1      0.48       3.024        rails, wells and the VBP and VBC lines only
 csl_fill_2    2      0.96       6.048        rails, wells and the VBP and VBC lines only
-csl_fill_4    4      1.92       12.096       PMOS capacitor 3.48 µm / 0.62 µm on VBC
-csl_fill_8    8      3.84       24.192       PMOS capacitors 3.48 µm / 1.67 µm on VBC and 3.48 µm / 0.49 µm on VBP, on one Activ
+csl_fill_4    4      1.92       12.096       PMOS capacitor 4 µm / 1.03 µm on VBP
+csl_fill_8    8      3.84       24.192       PMOS capacitors 3.48 µm / 0.86 µm on VBC and 3.48 µm / 1.71 µm on VBP, on one Activ
 ============  =====  =========  ===========  ==========================================
 
 The goal for the x1 slice is 6 times the area of ``sg13g2_inv_1``
@@ -195,25 +195,25 @@ by ``csl_fill`` in ``zolin/fill.py`` and keep wells, rails and both bias
 lines continuous across the gaps of a row. They have no well or substrate
 ties and no signal pins, and their ports are VDD, VSS, VBP and VBC. Their
 decoupling is the tap's PMOS capacitor, with source, drain and body on VDD
-and the gate contacted onto its line. Each capacitor keeps NW.c from both
-cell edges, as in ``csl_tap``, so a fill can be placed beside any slice and
-flipped either way (LEF SYMMETRY X Y).
+and the gate contacted onto its line. Each capacitor keeps Act.b/2 from both
+cell edges, as the logic slices do, because NWell runs on through every
+neighbour and a row starts and ends with ``csl_tap``. A fill can be placed
+beside any slice and flipped either way (LEF SYMMETRY X Y).
 
 A capacitor needs two end strips of 0.34 µm and a gate of at least 0.49 µm,
 at which the gate contact's Metal1 pad keeps M1.b from the VDD straps. That
-is 1.17 µm of Activ, and with NW.c on both sides it does not fit in 1, 2 or
-3 sites, so ``csl_fill_1`` and ``csl_fill_2`` hold no device. From 4 sites a
-VBC capacitor fits. From 6 sites the VBC and VBP gates share one Activ
-around a VDD strip, which saves Act.b and one end strip against two Activs
-and holds the VBP gate to the VBC gate's 3.48 µm. VBP then gets the
-shortest gate and VBC the rest, because each slice's own M_P already gives
-VBP about 79 fF. A slice puts about twice as much charge on VBC (0.6 fC
-against 0.3 fC per output edge, ``study/cascode/results.rst``, Section 4)
-and gives VBC only about 3 fF of its own.
+is 1.17 µm of Activ, which 1 and 2 sites cannot hold, so ``csl_fill_1`` and
+``csl_fill_2`` hold no device. ``csl_fill_4`` holds one VBP capacitor over
+the whole PMOS band. ``csl_fill_8`` holds a VBC and a VBP gate on one Activ
+around a VDD strip, with VBP taking two thirds of the gate length, because
+the vbp bench moves a static slice's current mostly through VBP
+(``doc/quiet.rst``, Section 4). The VBC gate is 3.48 µm wide, since its
+contact on the VBC line keeps Cnt.e from the Activ.
 
 The capacitance of the extracted fills at the operating point is given in
 the following table, from ``study/fill/fillcap.sp`` (``run.sh``, VBC at
-VDD − 0.85 V, results in ``study/fill/results.rst``, Section 2).
+VDD − 0.85 V, results in ``study/fill/results.rst``, Section 2), on the
+layout of commit 265846a.
 
 ============  ====  =========  ==========  ==========  ==========
 cell          line  tt 27 °C   tt -40 °C   ss -40 °C   ss 125 °C
@@ -222,17 +222,46 @@ csl_fill_1    VBC   0.14 fF    0.14 fF     0.14 fF     0.14 fF
 csl_fill_1    VBP   0.15 fF    0.15 fF     0.15 fF     0.15 fF
 csl_fill_2    VBC   0.26 fF    0.26 fF     0.26 fF     0.26 fF
 csl_fill_2    VBP   0.28 fF    0.28 fF     0.28 fF     0.28 fF
-csl_fill_4    VBC   25.9 fF    26.3 fF     25.5 fF     24.7 fF
-csl_fill_4    VBP   0.58 fF    0.58 fF     0.58 fF     0.58 fF
-csl_fill_8    VBC   71.1 fF    72.1 fF     70.0 fF     67.7 fF
-csl_fill_8    VBP   19.6 fF    20.3 fF     19.2 fF     17.5 fF
+csl_fill_4    VBC   0.56 fF    0.56 fF     0.56 fF     0.56 fF
+csl_fill_4    VBP   46.3 fF    48.1 fF     45.3 fF     40.7 fF
+csl_fill_8    VBC   36.6 fF    37.2 fF     36.1 fF     34.9 fF
+csl_fill_8    VBP   68.0 fF    70.6 fF     66.5 fF     59.7 fF
 ============  ====  =========  ==========  ==========  ==========
 
 Without a gate on a line, a fill adds only the wiring of that line. The
 study gives the same figures by hand from the tap's capacitance per gate
-area, which the simulation meets within 3.4 %.
+area, which the simulation meets within 3.7 %.
 
-4.5 Level restorer
+4.5 Decoupling rule
+-------------------
+
+A block must hold at least the following decoupling on VBP and VBC:
+
+* a ``csl_tap`` at both ends of every row and at most 25 µm apart, and
+* one ``csl_fill_8`` for every 24 sites of logic slices, that is one fill
+  site for every three logic sites.
+
+Every logic slice of the library has at most 10 sites for each x1 current
+source (``csl_buf_x2`` holds 3 sources in 30 sites and ``csl2cmos_x1`` 3 in
+33), so the rule gives each source at least the figures of the following
+table, from the capacitance of Sections 4.3 and 4.4. The taps are counted
+for the 5.2 sources of a full 25 µm interval, and the fill for the 2.4
+sources of 24 logic sites.
+
+========  ==================  ==================  ==================
+line      taps                fill                together, ss 125 °C
+========  ==================  ==================  ==================
+VBC       12.7 fF to 13.5 fF  14.6 fF to 15.5 fF  27.2 fF
+VBP       8.0 fF to 9.4 fF    24.9 fF to 29.4 fF  32.8 fF
+========  ==================  ==================  ==================
+
+Each slice's own M_P adds about 79 fF on VBP. The plan asks for at least
+12 fF of VBC per source, which the taps alone meet. The fill is set by the
+slice-current rows of the vbp bench, which a block of 400 x1 slices with
+the taps alone misses (``doc/quiet.rst``, Section 4). The narrower fills
+close the gaps of a placed row and are not counted.
+
+4.6 Level restorer
 ------------------
 
 ``csl2cmos_x1`` (``zolin/restorer.py``) turns a CSL level into a full-swing

@@ -17,7 +17,7 @@ The library holds the following cells at present.
 | csl2cmos_x1  | Y = A    | 33    | CSL levels in, full swing out; paired branches draw 2I in either state |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
 | csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
-| csl_fill_N   | none     | 1, 2, 4, 8 | rails, wells and lines, with VBC decoupling from 4 sites and VBP decoupling at 8 sites |
+| csl_fill_N   | none     | 1, 2, 4, 8 | rails, wells and lines; VBP decoupling at 4 sites, VBP and VBC decoupling at 8 sites; one csl_fill_8 for every 24 logic sites |
 
 The template and the fill cells are described in doc/template.rst, the
 bias slice in doc/bias.rst and the levels and noise margins in
