@@ -11,7 +11,9 @@ here with the test or run that covers each. A second review of the
 plan added the cases S1 to S4, which were checked by short ngspice runs in
 ``study/review2``. The review of the cascoded current source added the
 findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
-a run can. The review of the bias slice added B1 to B5. A row marked open
+a run can. The review of the bias slice added B1 to B5, the review of the
+mismatch rows and the start-up change D1 to D3, and the quiet-supply
+benches Q1 to Q3. A row marked open
 is not covered yet, and its item stands in ``signoff/pending`` where a row
 of the specification or a part of the plan covers it.
 
@@ -37,8 +39,10 @@ that the part is not built yet.
      - csl2cmos_x1 was listed as Y = !A, but its current-source stage and CMOS
        inverter give Y = A.
      - Function Y = A in CDL, Liberty and Verilog.
-     - signoff logic and liberty on csl2cmos_x1
-     - open
+     - signoff logic on csl2cmos_x1 passes at tt and ss, with CSL input
+       levels and a full-swing output (Verilog ``assign Y = A``). Liberty
+       is not written.
+     - logic covered, liberty open
    * - R2
      - high
      - Gv 2 and 3 miss the library's noise margins at -40 °C, so holding the
@@ -138,18 +142,22 @@ that the part is not built yet.
      - high
      - At a fan-out of one the spike exceeds 0.5 I with no rated load defined.
      - Rated load of 4N x1 inputs plus 2 fF, checked against equation (7).
-     - spike bench, model table of the study (see also S4)
-     - open
+     - rows spike_rise_rated, spike_fall_rated, spike_rise_fo1 and
+       spike_fall_fo1 on the spike bench, at most 0.270 I (doc/quiet.rst,
+       Section 2). Equation (7) with the junction of M_C's drain as C_CS
+       gives 2.6 to 11 times less than a step on the extracted stage (Q2).
+     - rows covered, model open
    * - R13
      - high
      - A clock tree switching one way moves VBP by about 30 mV.
      - MOS capacitance from VBP to VDD in every csl_tap and csl_fill, and a
        vbp bench.
-     - csl_tap carries a 4 µm / 1.01 µm PMOS capacitor on VBP (41 fF to
-       49 fF) beside the VBC capacitor of C3, matched by signoff lvs. The
+     - rows vbp_step and vbp_settle on the vbp bench, a block of 400 x1
+       slices switching one way with the taps and fill of the decoupling
+       rule: at most 4.4 mV and 0 ns (doc/quiet.rst, Section 4). The
        cascode cuts the VBP charge per edge from 2.68 fC to 0.23 fC to
-       0.34 fC. The vbp bench is open (see also S3).
-     - partly covered
+       0.36 fC.
+     - covered
    * - R14
      - high
      - The whole signoff run takes about 80 minutes on 2 cores.
@@ -191,8 +199,10 @@ ngspice deck that shows it, and the results, decks and corners are in
        current with A low and with A high must agree within 0.73 µA at tt,
        the spread of an x1 inverter between its two states. The paired
        restorer draws about 2I.
-     - a row on the static current difference, added with csl2cmos_x1
-     - open, not built
+     - row static_csl2cmos_x1 on the static bench: the paired restorer
+       draws 12.99 µA to 35.68 µA and its two states differ by 0.83 % to
+       1.03 % of its own current, against 5 % (doc/quiet.rst, Section 5)
+     - covered
    * - S2
      - high
      - The locked limits hold no electrical row and no -40 °C corner, so
@@ -203,8 +213,10 @@ ngspice deck that shows it, and the results, decks and corners are in
        vbp_step and vbp_settle), each run at -40, 27 and 125 °C at both
        locked corners. A row whose bench is missing fails, so no PASS is
        possible until the benches exist and meet the rows.
-     - signoff spec, rows listed in signoff/pending until their benches land
-     - fixed, benches open
+     - signoff spec. Every row named here is now in the locked limits, and
+       the levels, spike, vbp and static benches exist and run at six
+       corner-temperatures.
+     - covered
    * - S3
      - high
      - A whole row switching one way steps VBP until the slow loop recovers,
@@ -218,9 +230,11 @@ ngspice deck that shows it, and the results, decks and corners are in
        the single M_P. The charge moves to VBC, 0.57 fC to 0.65 fC on 3.1 fF
        to 3.4 fF, which needs the decoupling of C3.
      - rows vbp_step, vbp_settle, slice_current_step and
-       slice_current_settle, vbp bench; study/cascode/results.rst,
-       Section 4
-     - open, bench not built
+       slice_current_settle on the vbp bench, with the taps and fill of the
+       decoupling rule: at most 4.4 mV, 0 ns, 10.2 % and 4.0 %
+       (doc/quiet.rst, Section 4). With the taps alone the two current
+       rows miss (Q1).
+     - covered
    * - S4
      - medium
      - The spike was limited only at the rated load. On the extracted
@@ -232,9 +246,11 @@ ngspice deck that shows it, and the results, decks and corners are in
        0.38 µm² drain as the only PMOS diffusion on Y, and the extracted
        cascoded x1 gives at most 0.27 I at fan-out one (ss and -40 °C,
        falling output) and 0.18 I at the rated load.
-     - rows spike_rise_rated, spike_fall_rated, spike_rise_fo1,
-       spike_fall_fo1, spike bench; study/cascode/results.rst, Section 2
-     - fixed in the study, bench open
+     - rows spike_rise_rated, spike_fall_rated, spike_rise_fo1 and
+       spike_fall_fo1 on the spike bench at six corner-temperatures: at
+       most 0.180 I at the rated load and 0.270 I at fan-out one
+       (doc/quiet.rst, Section 2)
+     - covered
 
 3 Findings of the cascode review
 ================================
@@ -271,18 +287,19 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        margin at ss and 125 °C (design review, Section 4). The levels bench
        gives 0.106 V to 0.120 V of headroom, and study/levels finds M_C 36 mV
        to 170 mV below saturation at V_OH with the knee set by M_P
-       (doc/levels.rst, Section 4). The static and spike benches are not
-       written.
-     - covered by the study and the levels bench, static and spike open
+       (doc/levels.rst, Section 4). The static bench gives a spread of
+       1.71 % to 2.08 % for csl_inv_x1 and the spike bench at most 0.270 I
+       at six corner-temperatures (doc/quiet.rst).
+     - covered
    * - C2
      - high
      - A static bound of 0.05 I fails x4 cells, whose spread scales with the
        drive.
      - The bound is 5 % of the cell's own static current.
      - locked rows static_csl_inv_x1, static_csl_buf_x2 and
-       static_csl2cmos_x1, pending until benches/static.sp exists. The
-       extracted x1 spreads by 1.48 % to 2.85 % (study, Section 3).
-     - rows locked, bench open
+       static_csl2cmos_x1 on the static bench: at most 2.08 %, 0.69 % and
+       1.03 % at six corner-temperatures (doc/quiet.rst, Section 5)
+     - covered
    * - C3
      - medium
      - Five slices switching on one tap interval's VBC moved a static
@@ -291,9 +308,11 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        csl_fill, and slice-current rows on the vbp bench.
      - csl_tap carries a 3.48 µm / 1.60 µm PMOS capacitor on VBC, 65.8 fF to
        70.1 fF on the extracted tap, 12.6 fF to 13.5 fF for each of the 5.2
-       sources of a 25 µm interval (study, Section 6). csl_fill and the vbp
-       bench are not built.
-     - tap covered, fill and bench open
+       sources of a 25 µm interval (study, Section 6). The decoupling rule
+       adds one csl_fill_8 for every 24 logic sites, 14.6 fF to 15.5 fF of
+       VBC per source (doc/template.rst, Section 4.5), and the vbp bench
+       meets slice_current_step and slice_current_settle with it (Q1).
+     - covered
    * - C4
      - medium
      - The generator reported M_P's drain as C_CS, where only M_C's drain
@@ -304,7 +323,7 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
      - tests/test_stages.py against hand figures and the drawn strip
        (0.38 µm² on Y, 2.20 µm² on X); Magic's extraction gives 0.19 µm² on
        each of M_C's fingers. The model test on the cascoded Gv 5 variant is
-       not written.
+       not written, and the junction alone is too small a C_CS (Q2).
      - report covered, model open
    * - C5
      - medium
@@ -376,11 +395,12 @@ summarised after it.
      - In 40 mismatch samples at tt and -40 °C the replica's offset has a
        sigma of 4.3 mV, and 16 of 40 slices on 5 mV less VDD lie outside
        10 mV of V_REF.
-     - Not fixed. The rows run without mismatch, and no row states a yield.
-       A larger amplifier pair and a larger replica M_D cut the sigma, at
-       the cost of width.
-     - none
-     - open, not listed by a row
+     - The plan keeps bias_voh_error nominal and judges the spread by the
+       locked levels rows under mismatch (30 samples, mean less three
+       sigma), where the bias slice's devices draw their own samples.
+     - rows voh_3sigma, swing_3sigma, nm_h_3sigma, nm_l_3sigma and
+       headroom_3sigma; nm_h_3sigma misses (D1)
+     - open, listed
    * - B5
      - low
      - At ff the slice current is 26.7 µA at -40 °C and 20.6 µA at 27 °C,
@@ -398,7 +418,102 @@ with VBP swept from 0 V to VDD; the start-up node releasing at every corner
 and staying off on the 400-slice step; and saturation of MNV, MT and MPC.
 M_P keeps 12 mV of margin at ss and 125 °C and 10 mV at 150 °C.
 
-5 Other findings of the runs
+5 Findings of the mismatch and start-up review
+=============================================
+
+The plan added five levels rows under mismatch to the locked limits and
+asked for a tail that does not depend on VBP. Its review found the
+following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - D1
+     - high
+     - The trial's M_L 1 µm / 1 µm and M_D 1 µm / 5 µm do not fit the
+       10-site x1 slice, and at 0.50 µm / 0.54 µm NM_H at three sigma is
+       about 0.088 V.
+     - Room for larger NMOS devices comes from M_P, from folding or from
+       finer steps of k, tried under mismatch before they are drawn.
+     - row nm_h_3sigma: 0.0777 V at ss and -40 °C against 0.10 V on the
+       drawn x1, listed in signoff/pending
+     - open
+   * - D2
+     - medium
+     - Thirty samples leave the mean less three sigma uncertain by 0.43 σ.
+     - The design sizes to the mean less 3.9 sample sigmas, and the
+       datasheet says what the figure means.
+     - design procedure and doc/levels.rst, not written
+     - open
+   * - D3
+     - medium
+     - csl_bias_ref is 69.6 µm wide and cannot sit between tap columns.
+     - It is placed first at a row's end, its own ties stand in for
+       csl_tap, and tap columns are left out where they would overlap it.
+     - signoff routed on the block, not built
+     - open
+
+6 Findings of the quiet-supply benches
+======================================
+
+The spike, vbp and static benches found the following faults on the
+extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - Q1
+     - high
+     - A block of 400 x1 slices with only the taps' decoupling, switching
+       one way on a 100 ps input ramp, moves a static slice's current by
+       up to 15.5 % during the event (tt, 125 °C) and 6.5 % after 2 ns (ss,
+       -40 °C), against 12 % and 6 %. VBP moves the current. The 33 mV to
+       40 mV step on VBC moves it by at most 2.1 % directly, but about 6 %
+       of it reaches VBP.
+     - One csl_fill_8 for every 24 logic sites, with VBP taking two thirds
+       of its gate length, on top of the taps (doc/template.rst,
+       Section 4.5).
+     - rows slice_current_step and slice_current_settle on the vbp bench
+       with that fill: at most 10.2 % and 4.0 % (doc/quiet.rst, Section 4;
+       study/vbp/results.rst for the taps alone and the sweep of fill)
+     - covered
+   * - Q2
+     - medium
+     - Equations (7) and (8) with C_CS taken as the junction of M_C's drain
+       on Y (0.30 fF to 0.42 fF) give 0.09 to 0.39 of the step spike of the
+       extracted stage. Y also couples to the supply side through its
+       wiring (0.73 fF), M_C's gate-drain capacitance to VBC and, at V_OH,
+       the inner node X through M_C's channel.
+     - Not fixed here. The model must take the whole capacitance from Y to
+       the supply side and C_EQ where the edge starts; with both from a
+       small-signal run, rising edges agree within 0.76 to 0.91 and falling
+       edges come out 1.5 to 1.9 times high (study/spike/results.rst).
+     - study/spike, the model of doc/model.rst (not written)
+     - open
+   * - Q3
+     - low
+     - The decoupling rule adds about 10 pF to the 35 pF of VBP on a line of
+       400 slices, which slows the start-up that bias_start_block already
+       misses.
+     - The bias bench's line does not hold the fill yet.
+     - row bias_start_block, listed in signoff/pending
+     - open
+
+7 Other findings of the runs
 ============================
 
 The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt
