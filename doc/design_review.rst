@@ -450,7 +450,8 @@ following faults.
      - Thirty samples leave the mean less three sigma uncertain by 0.43 σ.
      - The design sizes to the mean less 3.9 sample sigmas, and the
        datasheet says what the figure means.
-     - design procedure and doc/levels.rst, not written
+     - the design procedure, not written; doc/levels.rst does not state
+       it yet
      - open
    * - D3
      - medium
