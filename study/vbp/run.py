@@ -20,7 +20,11 @@ from zolin import waveform  # noqa: E402
 
 BENCH  = ROOT / "benches" / "vbp.sp"
 SCRIPT = ROOT / "benches" / "vbp_measure.py"
-CELLS  = ("csl_bias_ref", "csl_inv_x1", "csl_tap")
+CELLS  = ("csl_bias_ref", "csl_inv_x1", "csl_tap", "csl_fill_1",
+          "csl_fill_2", "csl_fill_4", "csl_fill_8")
+
+# Lines of the bench that hold the fill of the decoupling rule
+FILL = re.compile(r"^(vfill|xfill|ffill|xgap)\S* .*\n", re.M)
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 # Corner-temperatures of the locked rows, with the model sections that
@@ -102,6 +106,12 @@ def mos_fill(line, tag, size):
 def bench_deck(corner, options):
     title, body = BENCH.read_text().split("\n", 1)
     added = []
+
+    # The study starts from the taps alone unless the rule's fill is asked for
+    if not options.rule_fill:
+        body, count = FILL.subn("", body)
+        if not count:
+            raise SystemExit(f"run.py: no fill lines in {BENCH}")
 
     if options.ramp:
         body, count = re.subn(r"^\.param ramp +=.*$",
@@ -303,6 +313,8 @@ def main():
     parser.add_argument("--ramp", help="input ramp, as 300p")
     parser.add_argument("--step", help="largest time step, as 0.2n")
     parser.add_argument("--reltol")
+    parser.add_argument("--rule-fill", action="store_true",
+                        help="keep the bench's fill of the decoupling rule")
     options = parser.parse_args()
     corners = options.corners.split(",")
 

@@ -7,7 +7,8 @@ cd "$(dirname "$0")"
 root=../..
 export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk} OMP_NUM_THREADS=1
 
-(cd "$root" && signoff extract signoff/zolin.toml csl_bias_ref csl_inv_x1 csl_tap)
+(cd "$root" && signoff extract signoff/zolin.toml csl_bias_ref csl_inv_x1 csl_tap \
+    csl_fill_1 csl_fill_2 csl_fill_4 csl_fill_8)
 mkdir -p run
 
 # ------------------------------------------------------------------------------
@@ -35,6 +36,7 @@ python3 run.py sweep --ramp 570p --fill-vbp 0,10 --fill-vbc 0,5,12 > run/sweep_5
 {
     python3 run.py fill_30_15 --fill-vbp 30 --fill-vbc 15
     python3 run.py mos_30_15 --mos-vbp 3/1 --mos-vbc 1.25/1
+    python3 run.py rule --rule-fill
 } > run/fill.txt
 
 cat run/variants.txt run/sweep.txt run/sweep_570p.txt run/fill.txt
