@@ -3,7 +3,6 @@
 # benches/bias_measure.py    start-up and step figures of bias.sp
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -68,14 +67,11 @@ def note(run, text):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("bias_measure: no run folder given and SIGNOFF_DIR is not set",
-              file=sys.stderr)
-        return 2
+    try:
+        folder = waveform.run_folder(arguments)
+    except WaveformError as error:
+        note("run", error)
+        return 1
 
     failed = False
     for runs, measure in ((START_RUNS, start_figures), (STEP_RUNS, step_figures)):

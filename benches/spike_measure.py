@@ -3,7 +3,6 @@
 # benches/spike_measure.py    supply spike figures of spike.sp
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -156,16 +155,9 @@ def figures(table):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("spike_measure: no run folder given and SIGNOFF_DIR is not set",
-              file=sys.stderr)
-        return 2
 
     try:
+        folder = waveform.run_folder(arguments)
         table = waveform.read(folder / "spike.txt", COLUMNS)
         lines = figures(table)
     except WaveformError as error:

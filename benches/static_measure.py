@@ -4,9 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from zolin import waveform
+from zolin.waveform import WaveformError
 
 HEADER = ("cell", "state", "current")
 STATES = ("low", "high")
@@ -61,18 +65,10 @@ def spread_pct(low, high):
 
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("static_measure: no run folder given and SIGNOFF_DIR is not set",
-              file=sys.stderr)
-        return 2
 
     try:
-        currents = read(folder / "static.txt")
-    except StaticError as error:
+        currents = read(waveform.run_folder(arguments) / "static.txt")
+    except (StaticError, WaveformError) as error:
         print(f"static_measure: {error}", file=sys.stderr)
         return 1
     for cell, states in currents.items():

@@ -22,7 +22,6 @@ of its window has shown no final value, and its settle_ns is the whole
 window, so that it cannot pass.
 """
 
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -127,16 +126,9 @@ def note(text):
 # ------------------------------------------------------------------------------
 
 def main(arguments):
-    if arguments:
-        folder = Path(arguments[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        note("no run folder given and SIGNOFF_DIR is not set")
-        return 2
 
     try:
-        measured = events(folder / WAVES)
+        measured = events(waveform.run_folder(arguments) / WAVES)
     except WaveformError as error:
         note(error)
         return 1

@@ -299,7 +299,7 @@ def test_garbled_number_fails(tmp_path, capsys):
 
 def test_no_folder_given(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert measure.main([]) == 2
+    assert measure.main([]) != 0
 
 
 def test_clean_run_prints_every_figure(tmp_path, capsys):

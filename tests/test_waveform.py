@@ -413,3 +413,23 @@ def test_unsettled_runs_print_failing_values(tmp_path):
     assert figures["bias_overshoot", "step_1_up"] == 1.0
     assert figures["bias_ringing", "step_1_up"] == 1.0
     assert "still moves" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Run folder
+# ------------------------------------------------------------------------------
+
+def test_argument_names_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", "/elsewhere")
+    assert waveform.run_folder([str(tmp_path)]) == tmp_path
+
+
+def test_signoff_dir_names_the_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert waveform.run_folder([]) == tmp_path
+
+
+def test_no_run_folder_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(WaveformError, match="SIGNOFF_DIR"):
+        waveform.run_folder([])

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,6 +53,15 @@ class StepResponse:
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
+
+def run_folder(arguments):
+    """Folder of a bench run: the first argument, else signoff's SIGNOFF_DIR."""
+    if arguments:
+        return Path(arguments[0])
+    if "SIGNOFF_DIR" in os.environ:
+        return Path(os.environ["SIGNOFF_DIR"])
+    raise WaveformError("no run folder given and SIGNOFF_DIR is not set")
+
 
 def read(path, names):
     """ngspice wrdata table, written with wr_singlescale and wr_vecnames."""
