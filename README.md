@@ -19,10 +19,12 @@ The library holds the following cells at present.
 | csl_bias_ref | bias     | 145   | replica bias of VBP and VBC, one for each block; own well and substrate ties |
 | csl_fill_N   | none     | 1, 2, 4, 8 | rails, wells and lines; VBP decoupling at 4 sites, VBP and VBC decoupling at 8 sites; one csl_fill_8 for every 24 logic sites |
 
-The template and the fill cells are described in doc/template.rst, the
-bias slice in doc/bias.rst and the levels and noise margins in
-doc/levels.rst. The generator takes its design values from
-zolin/design_values.toml, and the open items are listed in signoff/pending.
+The template, the fill cells and the decoupling rule are described in
+doc/template.rst, the bias slice in doc/bias.rst, the levels and noise
+margins in doc/levels.rst, and the supply spike, the bias lines of a
+switching block and the static current in doc/quiet.rst. The generator
+takes its design values from zolin/design_values.toml, and the open items
+are listed in signoff/pending.
 
 ## 2 Requirements
 
