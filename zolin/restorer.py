@@ -47,7 +47,7 @@ def _inverter(drawing, x0, gate_y):
     half = R("Cnt.a") / 2 + R("Cnt.d")
     pad_x = snap(output_x - STRAP_WIDTH / 2 - R("M1.b") - PAD / 2)
     if pad_x - half < x0 + R("Gat.b") / 2 - 1e-9:
-        raise RestorerError("Gat.b: input pad too close to the cell edge")
+        raise RestorerError("Gat.b: input pad too close to the branch beside it")
     if gate_y - half < nmos.top + R("Gat.d") - 1e-9:
         raise RestorerError("Gat.d: input pad too close to the NMOS")
     drawing.rect("GatPoly", pad_x - half, gate_y - half, gate_right,
