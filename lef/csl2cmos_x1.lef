@@ -114,6 +114,19 @@ MACRO csl2cmos_x1
       RECT 13.505 0.835 13.765 2.47 ;
       RECT 14.045 1.52 14.245 2.85 ;
       RECT 14.77 0.835 15.08 1.145 ;
+    LAYER Via1 ;
+      RECT 0.865 0.895 1.055 1.085 ;
+      RECT 1.54 5.625 1.73 5.815 ;
+      RECT 3.94 1.505 4.13 1.695 ;
+      RECT 3.94 5.105 4.13 5.295 ;
+      RECT 5.665 1.505 5.855 1.695 ;
+      RECT 6.34 5.625 6.53 5.815 ;
+      RECT 8.74 5.105 8.93 5.295 ;
+      RECT 10.465 0.895 10.655 1.085 ;
+      RECT 11.14 5.625 11.33 5.815 ;
+      RECT 13.54 0.895 13.73 1.085 ;
+      RECT 13.54 5.105 13.73 5.295 ;
+      RECT 14.83 0.895 15.02 1.085 ;
     LAYER Metal2 ;
       RECT 3.89 1.5 5.905 1.7 ;
       RECT 13.49 0.89 15.07 1.09 ;

@@ -187,6 +187,40 @@ MACRO csl_bias_ref
       RECT 61.315 0 61.625 1.435 ;
       RECT 69.205 0.845 69.415 1.135 ;
       RECT 69.21 0.99 69.41 1.78 ;
+    LAYER Via1 ;
+      RECT 1.54 5.625 1.73 5.815 ;
+      RECT 3.94 0.895 4.13 1.085 ;
+      RECT 3.94 5.105 4.13 5.295 ;
+      RECT 4.96 0.45 5.15 0.64 ;
+      RECT 5.65 0.895 5.84 1.085 ;
+      RECT 6.34 0.895 6.53 1.085 ;
+      RECT 7.72 0.45 7.91 0.64 ;
+      RECT 9.1 0.895 9.29 1.085 ;
+      RECT 10.48 0.45 10.67 0.64 ;
+      RECT 10.99 0.45 11.18 0.64 ;
+      RECT 12.37 0.895 12.56 1.085 ;
+      RECT 12.37 5.625 12.56 5.815 ;
+      RECT 13.75 0.45 13.94 0.64 ;
+      RECT 15.13 0.895 15.32 1.085 ;
+      RECT 15.82 0.895 16.01 1.085 ;
+      RECT 16.51 0.45 16.7 0.64 ;
+      RECT 19.33 0.45 19.52 0.64 ;
+      RECT 20.975 2.405 21.165 2.595 ;
+      RECT 22.09 0.45 22.28 0.64 ;
+      RECT 24.16 0.895 24.35 1.085 ;
+      RECT 30.37 0.45 30.56 0.64 ;
+      RECT 33.13 0.45 33.32 0.64 ;
+      RECT 35.89 0.45 36.08 0.64 ;
+      RECT 38.65 0.45 38.84 0.64 ;
+      RECT 40.91 0.895 41.1 1.085 ;
+      RECT 43.49 0.895 43.68 1.085 ;
+      RECT 44.68 0.45 44.87 0.64 ;
+      RECT 46.705 5.625 46.895 5.815 ;
+      RECT 47.395 3.905 47.585 4.095 ;
+      RECT 48.545 5.105 48.735 5.295 ;
+      RECT 50.245 5.105 50.435 5.295 ;
+      RECT 56.135 5.625 56.325 5.815 ;
+      RECT 69.215 0.895 69.405 1.085 ;
     LAYER Metal2 ;
       RECT 3.89 0.89 4.18 1.09 ;
       RECT 3.89 0.89 5.89 1.09 ;
@@ -233,6 +267,15 @@ MACRO csl_bias_ref
       RECT 44.63 0.445 44.92 0.645 ;
       RECT 47.345 3.9 47.635 4.1 ;
       RECT 69.165 0.89 69.455 1.09 ;
+    LAYER Via2 ;
+      RECT 16.37 0.895 16.56 1.085 ;
+      RECT 16.37 2.405 16.56 2.595 ;
+      RECT 23.61 0.895 23.8 1.085 ;
+      RECT 23.61 3.905 23.8 4.095 ;
+      RECT 34.51 0.45 34.7 0.64 ;
+      RECT 34.51 5.105 34.7 5.295 ;
+      RECT 44.13 0.45 44.32 0.64 ;
+      RECT 44.13 5.625 44.32 5.815 ;
     LAYER Metal3 ;
       RECT 16.365 0.845 16.565 1.135 ;
       RECT 16.365 0.845 16.565 2.645 ;

@@ -109,6 +109,18 @@ MACRO csl_buf_x2
       RECT 13.025 2.65 14.245 2.85 ;
       RECT 13.48 5.045 13.79 5.355 ;
       RECT 14.045 1.52 14.245 2.85 ;
+    LAYER Via1 ;
+      RECT 1.54 5.625 1.73 5.815 ;
+      RECT 3.94 0.895 4.13 1.085 ;
+      RECT 3.94 5.105 4.13 5.295 ;
+      RECT 5.665 0.895 5.855 1.085 ;
+      RECT 6.34 5.625 6.53 5.815 ;
+      RECT 8.74 1.505 8.93 1.695 ;
+      RECT 8.74 5.105 8.93 5.295 ;
+      RECT 10.465 0.895 10.655 1.085 ;
+      RECT 11.14 5.625 11.33 5.815 ;
+      RECT 13.54 1.505 13.73 1.695 ;
+      RECT 13.54 5.105 13.73 5.295 ;
     LAYER Metal2 ;
       RECT 3.89 0.89 10.705 1.09 ;
   END

@@ -51,6 +51,8 @@ MACRO csl_fill_4
   OBS
     LAYER Metal1 ;
       RECT 0.805 5.565 1.115 5.875 ;
+    LAYER Via1 ;
+      RECT 0.865 5.625 1.055 5.815 ;
   END
 END csl_fill_4
 

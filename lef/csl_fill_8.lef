@@ -53,6 +53,9 @@ MACRO csl_fill_8
     LAYER Metal1 ;
       RECT 0.72 5.045 1.03 5.355 ;
       RECT 2.385 5.565 2.695 5.875 ;
+    LAYER Via1 ;
+      RECT 0.78 5.105 0.97 5.295 ;
+      RECT 2.445 5.625 2.635 5.815 ;
   END
 END csl_fill_8
 

@@ -77,6 +77,9 @@ MACRO csl_inv_x1
       RECT 3.425 2.65 4.645 2.85 ;
       RECT 3.88 5.045 4.19 5.355 ;
       RECT 4.445 1.52 4.645 2.85 ;
+    LAYER Via1 ;
+      RECT 1.54 5.625 1.73 5.815 ;
+      RECT 3.94 5.105 4.13 5.295 ;
   END
 END csl_inv_x1
 

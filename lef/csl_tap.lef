@@ -59,9 +59,22 @@ MACRO csl_tap
     LAYER Metal1 ;
       RECT 1.295 5.045 1.605 5.355 ;
       RECT 3.49 5.565 3.8 5.875 ;
+    LAYER Via1 ;
+      RECT 1.355 5.105 1.545 5.295 ;
+      RECT 3.55 5.625 3.74 5.815 ;
+    LAYER Via2 ;
+      RECT 1.38 5.625 1.57 5.815 ;
+      RECT 1.79 5.625 1.98 5.815 ;
+      RECT 2.82 5.105 3.01 5.295 ;
+      RECT 3.23 5.105 3.42 5.295 ;
     LAYER Metal3 ;
       RECT 1.33 5.37 2.03 6.07 ;
       RECT 2.77 4.85 3.47 5.55 ;
+    LAYER Via3 ;
+      RECT 1.585 5.42 1.775 5.61 ;
+      RECT 1.585 5.83 1.775 6.02 ;
+      RECT 3.025 4.9 3.215 5.09 ;
+      RECT 3.025 5.31 3.215 5.5 ;
   END
 END csl_tap
 

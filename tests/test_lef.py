@@ -46,6 +46,25 @@ def test_tap_stripes_on_metal4(net):
     assert "LAYER Metal4 ;" in pin_block(macro_of("csl_tap"), net)
 
 
+def obstruction_block(text):
+    return text[text.index("  OBS\n"):text.index("  END\n", text.index("  OBS\n"))]
+
+
+def test_cell_vias_are_obstructions():
+    cell = cells.LIBRARY["csl2cmos_x1"].draw("csl2cmos_x1")
+    vias = {tuple(round(v, 4) for v in (*p.bounding_box()[0], *p.bounding_box()[1]))
+            for p in cell.polygons if (p.layer, p.datatype) == layers.layer("Via1")}
+    block = obstruction_block(lef.macro(cell))
+    rects = block[block.index("LAYER Via1 ;"):].split("LAYER", 2)[1]
+    assert rects.count("RECT") == len(vias) > 0
+    assert block.index("LAYER Metal1 ;") < block.index("LAYER Via1 ;") \
+        < block.index("LAYER Metal2 ;")
+
+
+def test_cell_without_vias_has_no_cut_obstruction():
+    assert "LAYER Via" not in lef.macro(broken_cell())
+
+
 def test_tap_is_not_flipped_about_y():
     assert "SYMMETRY X ;" in macro_of("csl_tap")
     assert "SYMMETRY X Y ;" in macro_of("csl_inv_x1")

@@ -28,6 +28,8 @@ LAYERS = {
 }
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
+CUTS = ("Via1", "Via2", "Via3")
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4")
 
 
 def layer(name):

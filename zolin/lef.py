@@ -115,6 +115,14 @@ def read_cell(cell):
         rest = [rect for rect in drawn if rect not in covered]
         if rest:
             obstructions[metal] = rest
+
+    # Cuts go in as obstructions, so that the router keeps its own vias
+    # clear of a cell's vias instead of dropping one half over them.
+    for cut in layers.CUTS:
+        found = [_rect_of(p) for p in cell.polygons
+                 if (p.layer, p.datatype) == layers.layer(cut)]
+        if found:
+            obstructions[cut] = found
     return (x1, y1), pins, ports, obstructions
 
 
@@ -147,10 +155,10 @@ def macro(cell, symmetry="X Y"):
         lines += ["    END", f"  END {net}"]
     if obstructions:
         lines.append("  OBS")
-        for metal in layers.METALS:
-            if metal in obstructions:
-                lines.append(f"    LAYER {metal} ;")
-                for rect in sorted(set(obstructions[metal])):
+        for name in layers.STACK:
+            if name in obstructions:
+                lines.append(f"    LAYER {name} ;")
+                for rect in sorted(set(obstructions[name])):
                     lines.append("      RECT " + " ".join(
                         _number(v) for v in rect) + " ;")
         lines.append("  END")
