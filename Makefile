@@ -6,7 +6,7 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
-.PHONY: all setup gds lef report test signoff update-lef clean
+.PHONY: all setup gds lef report test block signoff update-lef clean
 
 all: gds lef report
 
@@ -29,9 +29,34 @@ lef: gds
 report: $(STAMP)
 	$(PYTHON) -m zolin.build report
 
-# The committed LEF must equal the built one, which signoff compares.
+# The committed LEF, and the block netlist and floorplan written from it, must
+# equal the built ones, which signoff compares.
 update-lef: lef
 	cp build/lef/*.lef lef/
+	$(PYTHON) -m zolin.block
+
+# -- routed block --------------------------------------------------------------
+KIT_TECH     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+KIT_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+CELL_LEF     := $(abspath lef/zolin_site.lef $(wildcard lef/csl*.lef))
+FLOW_THREADS ?= 2
+
+block: gds
+	mkdir -p build/block
+	$(PYTHON) -m zolin.block --out build/flow
+	FLOW_THREADS=$(FLOW_THREADS) openroad -exit -no_init \
+	    -log build/block/openroad.log flow/block.tcl
+	klayout -zz -r flow/def2gds.py \
+	    -rd design=$(abspath build/block/zolin_block.def) \
+	    -rd out=$(abspath build/block/zolin_block.gds) \
+	    -rd lefs="$(KIT_TECH_LEF) $(CELL_LEF)" \
+	    -rd layouts="$$(ls $(CURDIR)/build/gds/csl*.gds)" \
+	    -rd layer_map=$(KIT_TECH)/sg13g2.map > build/block/def2gds.log \
+	    || { cat build/block/def2gds.log; false; }
+	cat build/block/def2gds.log
+	$(PYTHON) -m zolin.block --report build/block/zolin_block.def \
+	    build/block/openroad.log build/block/def2gds.log > build/block/report.txt
+	cat build/block/report.txt
 
 # -- checks --------------------------------------------------------------------
 test: $(STAMP)
