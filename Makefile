@@ -62,7 +62,7 @@ block: gds
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
 
-signoff: all
+signoff: all block
 	signoff run signoff/zolin.toml
 
 clean:

@@ -12,8 +12,8 @@ plan added the cases S1 to S4, which were checked by short ngspice runs in
 ``study/review2``. The review of the cascoded current source added the
 findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
 a run can. The review of the bias slice added B1 to B5, the review of the
-mismatch rows and the start-up change D1 to D3, and the quiet-supply
-benches Q1 to Q3. A row marked open
+mismatch rows and the start-up change D1 to D3, the quiet-supply
+benches Q1 to Q3, and the routed block P1 and P2. A row marked open
 is not covered yet, and its item stands in ``signoff/pending`` where a row
 of the specification or a part of the plan covers it.
 
@@ -70,9 +70,10 @@ that the part is not built yet.
        stripes for VBP and VBC, placed either side of its centre, each with
        a Via2 and Via3 stack onto its Metal2 line. VBP and VBC are special
        nets in LEF.
-     - Stripes, stacks and LEF drawn now and judged by signoff drc, lvs, lef
-       and abutment. The block is judged by signoff routed.
-     - partly covered, routed open
+     - signoff drc, lvs, lef and abutment on the tap, and signoff routed
+       on the block of doc/block.rst, whose LVS joins VBP and VBC through
+       the tap columns alone
+     - covered
    * - R5
      - medium
      - A signoff budget given for 8 cores exceeds the 2-core CI host.
@@ -124,7 +125,8 @@ that the part is not built yet.
        message where that file has no key (M2.c1 to M4.c1).
      - tests/test_rules.py (cases one grid step past each kind, missing
        name, missing deck, missing, truncated and tableless files),
-       signoff drc and abutment
+       signoff drc and abutment, and signoff routed on the block, whose
+       rows each start and end with a csl_tap (doc/block.rst)
      - covered
    * - R11
      - high
@@ -456,10 +458,11 @@ following faults.
    * - D3
      - medium
      - csl_bias_ref is 69.6 µm wide and cannot sit between tap columns.
-     - It is placed first at a row's end, its own ties stand in for
-       csl_tap, and tap columns are left out where they would overlap it.
-     - signoff routed on the block, not built
-     - open
+     - It is placed first in row 0, right of that row's first tap (P1),
+       its own ties stand in for csl_tap, and tap columns are left out
+       where they would overlap it.
+     - signoff routed on the block (doc/block.rst), tests/test_block.py
+     - covered
 
 6 Findings of the quiet-supply benches
 ======================================
@@ -514,7 +517,45 @@ extracted cells.
      - row bias_start_block, listed in signoff/pending
      - open
 
-7 Other findings of the runs
+7 Findings of the routed block
+==============================
+
+The first runs of the routed block (``make block``, doc/block.rst) found
+the following faults, which signoff's routed check reported in the kit's
+DRC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - P1
+     - medium
+     - csl_bias_ref at the left end of row 0 fails NW.c and pSD.c at its
+       left edge, because its devices keep Act.b/2 from the edge, as a
+       slice between neighbours does.
+     - A csl_tap ends row 0 as it ends every other row, and the bias slice
+       follows it.
+     - signoff routed (DRC of the block), tests/test_block.py (a tap at
+       both ends of every row)
+     - covered
+   * - P2
+     - medium
+     - The router placed a Via1 on the Metal1 part of csl2cmos_x1's A pin,
+       half over the cell's own Via1 under the pin's Metal2 part (V1.a and
+       M2.c1), because the LEF abstract held metal alone.
+     - The LEF writer lists every Via1, Via2 and Via3 of a cell as an
+       obstruction on its cut layer.
+     - signoff routed (DRC of the block), signoff lef,
+       tests/test_lef.py
+     - covered
+
+8 Other findings of the runs
 ============================
 
 The ideal replica bias of the review decks sets 13.5 µA per x1 slice at tt

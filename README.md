@@ -24,7 +24,8 @@ doc/template.rst, the bias slice in doc/bias.rst, the levels and noise
 margins in doc/levels.rst, and the supply spike, the bias lines of a
 switching block and the static current in doc/quiet.rst. The generator
 takes its design values from zolin/design_values.toml, and the open items
-are listed in signoff/pending.
+are listed in signoff/pending. The routed test block that uses every row
+cell is described in doc/block.rst.
 
 ## 2 Requirements
 
@@ -36,11 +37,13 @@ The following tools must be on the machine.
 | make       | build and test targets                                   |
 | signoff    | the project's sign-off command (DRC, LVS, extraction, LEF, abutment, benches) |
 | ngspice    | the benches under benches/, run by signoff, and the studies under study/ |
+| OpenROAD   | places and routes the test block (flow/block.tcl)        |
+| KLayout    | merges the routed DEF with the cells' GDS (flow/def2gds.py) |
 | IHP SG13G2 | the process kit under $PDK_ROOT (ihp-sg13g2)             |
 
 gdstk 1.0.2 and pytest come from PyPI and are installed into .venv by the
 Makefile. The rule-table test reads the kit's rule value file, so PDK_ROOT
-must be set.
+must be set, and the flow tests run OpenROAD and KLayout.
 
 ## 3 Commands
 
@@ -52,7 +55,10 @@ Run the tests:
 
     make test
 
-`make signoff` builds and runs `signoff run signoff/zolin.toml`. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list, and the library is not signed off.
-`make update-lef` copies the built LEF into lef/ after a layout change.
+`make block` places and routes the test block into build/block/, which
+signoff's routed check reads. `make signoff` builds the library and the
+block and runs `signoff run signoff/zolin.toml`. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+on the pending list, and the library is not signed off. `make update-lef`
+copies the built LEF into lef/ after a layout change and writes the block's
+netlist and floorplan in flow/ again from it.
