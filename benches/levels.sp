@@ -39,8 +39,13 @@ xs4    ys  s4  vdd 0 vbp vbc csl_inv_x1
 * ------------------------------------------------------------------------------
 * Headroom: output forced upward, input at a driven V_OL
 * ------------------------------------------------------------------------------
+* The source reaches the output through rforce: open while the stage's own
+* V_OH is read, shorted for the sweep, so that under mismatch the knee and
+* V_OH are the same stage's.
+.param rforce = 1e12
 vhead  vdd  dhead 0
-vforce yh   0     0
+vforce yf   0     0
+rforce yh   yf    {rforce}
 xhead  d2   yh    dhead 0 vbp vbc csl_inv_x1
 
 .control
@@ -56,6 +61,7 @@ reset
 op
 set supply = $&v(vdd)
 set voh = $&v(y)
+set voh_head = $&v(yh)
 let high = 0.72 * $supply
 alterparam level = $&high
 reset
@@ -103,13 +109,17 @@ echo "nm_l = $&nm_l"
 * Headroom
 * ------------------------------------------------------------------------------
 * The sweep runs 0.1 V past VDD, where the stack current has reversed, so
-* that the knee exists even for an output that already sits at VDD.
+* that the knee exists even for an output that already sits at VDD. It
+* starts at the V_OH that the same stage gave with its output free.
+alterparam rforce = 1m
+reset
 let above_supply = $supply + 0.1
-dc vforce $voh $&above_supply 0.5m
+dc vforce $voh_head $&above_supply 0.5m
 let stack = i(vhead)
 let knee_current = 0.95 * stack[0]
 meas dc knee find v(yh) when stack = $&knee_current fall = 1
-let headroom = knee - $voh
+let headroom = knee - $voh_head
+echo "voh_head = $voh_head"
 let stack_ua = 1e6 * stack[0]
 echo "stack_ua = $&stack_ua"
 echo "headroom = $&headroom"
