@@ -34,8 +34,8 @@ XR25 NB17 VSS VDD rppd w=0.5u l=5u
 * replica x1 stage with its input at VSS
 MRP RX VBP VDD VDD sg13_lv_pmos w=8u l=1u ng=2
 MRC RO VBC RX VDD sg13_lv_pmos w=2u l=0.13u ng=2
-MRL RO VSS VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
-MRD RO RO VSS VSS sg13_lv_nmos w=0.5u l=2.5u ng=1
+MRL RO VSS VSS VSS sg13_lv_nmos w=1u l=0.88u ng=2
+MRD RO RO VSS VSS sg13_lv_nmos w=0.3u l=1.32u ng=1
 
 * amplifier; MN1 is 9 % narrower, which sets the replica about 6 mV above V_REF
 MN1 D1 RO TAIL VSS sg13_lv_nmos w=1.82u l=1u ng=4

@@ -69,19 +69,19 @@ MACRO csl2cmos_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 15.84 0.22 ;
-        RECT 0.42 0.12 0.62 0.65 ;
-        RECT 4.18 0.12 4.38 0.65 ;
-        RECT 5.22 0.12 5.42 0.65 ;
-        RECT 8.98 0.12 9.18 0.65 ;
-        RECT 10.02 0.12 10.22 0.65 ;
-        RECT 13.78 0.12 13.98 0.65 ;
+        RECT 0.155 0.12 0.355 0.65 ;
+        RECT 2.675 0.12 2.875 0.65 ;
+        RECT 4.955 0.12 5.155 0.65 ;
+        RECT 7.475 0.12 7.675 0.65 ;
+        RECT 9.755 0.12 9.955 0.65 ;
+        RECT 12.275 0.12 12.475 0.65 ;
         RECT 14.75 0.12 14.95 0.65 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.3 0.445 1.5 1.145 ;
-      RECT 1.3 0.835 4.165 1.145 ;
+      RECT 1.415 0.445 1.615 1.145 ;
+      RECT 1.415 0.835 4.605 1.145 ;
       RECT 1.48 5.565 1.79 5.875 ;
       RECT 1.535 1.52 1.735 5.28 ;
       RECT 1.535 1.52 3.625 1.72 ;
@@ -89,11 +89,12 @@ MACRO csl2cmos_x1
       RECT 3.425 2.65 4.645 2.85 ;
       RECT 3.88 5.045 4.19 5.355 ;
       RECT 3.905 0.835 4.165 2.47 ;
+      RECT 4.405 0.49 4.605 1.145 ;
       RECT 4.445 1.52 4.645 2.85 ;
       RECT 5.63 0.835 5.89 1.34 ;
       RECT 5.63 0.99 5.89 1.745 ;
-      RECT 6.1 0.445 6.3 1.145 ;
-      RECT 6.1 0.835 8.965 1.145 ;
+      RECT 6.215 0.445 6.415 1.145 ;
+      RECT 6.215 0.835 9.405 1.145 ;
       RECT 6.28 5.565 6.59 5.875 ;
       RECT 6.335 1.52 6.535 5.28 ;
       RECT 6.335 1.52 8.425 1.72 ;
@@ -101,10 +102,11 @@ MACRO csl2cmos_x1
       RECT 8.225 2.65 9.445 2.85 ;
       RECT 8.68 5.045 8.99 5.355 ;
       RECT 8.705 0.835 8.965 2.47 ;
+      RECT 9.205 0.49 9.405 1.145 ;
       RECT 9.245 1.52 9.445 2.85 ;
       RECT 10.43 0.835 10.69 1.34 ;
-      RECT 10.9 0.445 11.1 1.145 ;
-      RECT 10.9 0.835 13.765 1.145 ;
+      RECT 11.015 0.445 11.215 1.145 ;
+      RECT 11.015 0.835 14.205 1.145 ;
       RECT 11.08 5.565 11.39 5.875 ;
       RECT 11.135 1.52 11.335 5.28 ;
       RECT 11.135 1.52 13.225 1.72 ;
@@ -112,6 +114,7 @@ MACRO csl2cmos_x1
       RECT 13.025 2.65 14.245 2.85 ;
       RECT 13.48 5.045 13.79 5.355 ;
       RECT 13.505 0.835 13.765 2.47 ;
+      RECT 14.005 0.49 14.205 1.145 ;
       RECT 14.045 1.52 14.245 2.85 ;
       RECT 14.77 0.835 15.08 1.145 ;
     LAYER Via1 ;

@@ -50,16 +50,16 @@ MACRO csl_bias_ref
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 69.6 0.22 ;
-        RECT 0.42 0.12 0.62 0.65 ;
-        RECT 4.18 0.12 4.38 0.65 ;
+        RECT 0.155 0.12 0.355 0.65 ;
+        RECT 2.675 0.12 2.875 0.65 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.42 0.6 1.09 1 ;
+      RECT 0.155 0.6 0.96 1 ;
       RECT 0.83 0.835 1.09 1.34 ;
-      RECT 1.3 0.445 1.5 1.145 ;
-      RECT 1.3 0.835 4.165 1.145 ;
+      RECT 1.415 0.445 1.615 1.145 ;
+      RECT 1.415 0.835 4.605 1.145 ;
       RECT 1.48 5.565 1.79 5.875 ;
       RECT 1.535 1.52 1.735 5.28 ;
       RECT 1.535 1.52 3.625 1.72 ;
@@ -68,6 +68,7 @@ MACRO csl_bias_ref
       RECT 3.88 5.045 4.19 5.355 ;
       RECT 3.905 0.835 4.165 2.47 ;
       RECT 3.93 0.845 4.14 1.135 ;
+      RECT 4.405 0.49 4.605 1.145 ;
       RECT 4.445 1.52 4.645 2.85 ;
       RECT 4.95 0.4 5.16 0.69 ;
       RECT 4.955 0.42 5.155 0.86 ;

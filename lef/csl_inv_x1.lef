@@ -23,9 +23,10 @@ MACRO csl_inv_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.3 0.445 1.5 1.145 ;
-        RECT 1.3 0.835 4.165 1.145 ;
+        RECT 1.415 0.445 1.615 1.145 ;
+        RECT 1.415 0.835 4.605 1.145 ;
         RECT 3.905 0.835 4.165 2.47 ;
+        RECT 4.405 0.49 4.605 1.145 ;
     END
   END Y
   PIN VBC
@@ -64,8 +65,8 @@ MACRO csl_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0 -0.22 4.8 0.22 ;
-        RECT 0.42 0.12 0.62 0.65 ;
-        RECT 4.18 0.12 4.38 0.65 ;
+        RECT 0.155 0.12 0.355 0.65 ;
+        RECT 2.675 0.12 2.875 0.65 ;
     END
   END VSS
   OBS

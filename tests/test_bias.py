@@ -56,8 +56,8 @@ def test_divider_matches_the_schematic():
 @pytest.mark.parametrize("name, width, length", [
     ("MRP", STAGE["wp"], STAGE["lp"]),
     ("MRC", STAGE["wc"], STAGE["lc"]),
-    ("MRL", STAGE["wl"], STAGE["ll"]),
-    ("MRD", STAGE["wl"], stages.StageSize().ld),
+    ("MRL", STAGE["l_fingers"] * STAGE["wl"], STAGE["ll"]),
+    ("MRD", STAGE["wd"], stages.StageSize().ld),
     ("MN1", bias.PAIR_FINGERS * bias.PAIR_FINGER, bias.PAIR_LENGTH),
     ("MN2", bias.PAIR_FINGERS * bias.REF_FINGER, bias.PAIR_LENGTH),
     ("MP1", bias.MIRROR_WIDTH, bias.MIRROR_LENGTH),

@@ -47,6 +47,8 @@ def test_garbled_table_fails(tmp_path):
     ("wl = 0.5", "wl = 0.0"),
     ("wl = 0.5", "wl = -0.5"),
     ("pair_fingers   = 4", "pair_fingers   = 4.0"),
+    ("l_fingers = 2 ", "l_fingers = 2.0 "),
+    ("wd = 0.3 ", "wd = 0.0 "),
     ("divider_strips = 25", "divider_strips = 25.5"),
 ])
 def test_wrong_entry_fails(tmp_path, old, new):
@@ -90,6 +92,14 @@ def test_x1_schematic_has_the_table_sizes():
     assert sizes == {
         "MP": (stage["wp"], stage["lp"]),
         "MC": (stage["wc"], stage["lc"]),
-        "ML": (stage["wl"], stage["ll"]),
-        "MD": (stage["wl"], pytest.approx(stages.StageSize().ld)),
+        "ML": (stage["l_fingers"] * stage["wl"], stage["ll"]),
+        "MD": (stage["wd"], pytest.approx(stages.StageSize().ld)),
     }
+
+
+def test_x1_schematic_has_the_table_finger_count():
+    counts = {line.split()[0]: int(re.search(r"ng=(\d+)", line).group(1))
+              for line in CDL.read_text().splitlines()
+              if line.startswith("M")}
+    assert counts["ML"] == design.STAGE["l_fingers"]
+    assert counts["MD"] == 1

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from zolin import layers, restorer, stages, template
+from zolin.devices import END_STRIP, SHARED_STRIP, STEPPED_STRIP
 from zolin.stages import StageSize
 
 CDL = Path(__file__).parent.parent / "cdl" / "csl2cmos_x1.cdl"
@@ -100,9 +101,15 @@ def test_joined_gate_bars_only_in_the_branches(cell):
     gate_y = stages.plan(StageSize()).gate_contact_y
     nmos_top = template.NMOS_BOTTOM + StageSize().wl
     pitch = stages.plan(StageSize()).width
+    layout = stages.plan(StageSize())
+    fingers = StageSize().l_fingers
+    # M_D's gate starts past the M_L fingers and the strips between them
+    md_left = (layout.nmos_left + END_STRIP + fingers * StageSize().ll
+               + (fingers - 1) * SHARED_STRIP + STEPPED_STRIP)
     bars = [r for r in rects(cell, "GatPoly")
             if r[1] > nmos_top and r[3] <= gate_y + 0.16
-            and r[2] <= 3 * pitch]
+            and r[2] <= 3 * pitch
+            and r[2] % pitch == pytest.approx(md_left)]
     bodies = sorted(int(r[0] // pitch) for r in bars)
     assert bodies == [1, 2]
 

@@ -13,25 +13,44 @@ def draw(**size):
 
 
 # -- one past each rule --------------------------------------------------------
+# ONE is the row of a single M_L finger, 0.50 um / 0.50 um, with M_D as wide,
+# on which the rules of L_L and W_L were first worked. WIDE keeps the drawn
+# two fingers of M_L and M_D as wide as they are, so that W_L can move with
+# L_D on the grid. LEG has fingers of 0.70 um, whose Y strap steps around A.
+ONE = dict(l_fingers=1, ll=0.5, wd=0.5)
+LEG = dict(ll=0.7, wd=0.5)
+
+
+def wide(wl, **size):
+    return dict(size, wl=wl, wd=wl)
+
+
 @pytest.mark.parametrize("size, rule", [
     (dict(gv=1.0), "Gv"),
     (dict(wp=7.995), "grid"),
-    (dict(ll=0.435), "grid"),
+    (dict(ONE, ll=0.435), "grid"),
     (dict(gv=5.001), "grid: L_D"),
     (dict(wc=0.59), "Cnt.c"),
     (dict(source=SINGLE, wp=0.59), "Cnt.c"),
-    (dict(wl=0.295), "Cnt.c"),
+    (wide(0.295, **ONE), "Cnt.c"),
+    (dict(wd=0.29, ll=0.9), "Cnt.c: W_D"),
+    (dict(wd=0.55), "W_D .* wider"),
     (dict(lc=0.125), "Gat.a"),
     (dict(source=SINGLE, lp=0.125), "Gat.a"),
-    (dict(ll=0.29), "Cnt.d"),
+    (dict(ONE, ll=0.29), "Cnt.d"),
     (dict(wp=8.02), "template height"),
-    (dict(wl=0.565), "NW.d"),
-    (dict(wl=0.505), "Gat.b"),
-    (dict(wl=0.405), "M1.b: W_L"),
-    (dict(ll=0.43), "M1.b: L_L"),
+    (wide(0.565), "NW.d"),
+    (wide(0.505), "Gat.b"),
+    (wide(0.405, **ONE), "M1.b: W_L"),
+    (wide(0.45, **LEG), "M1.b: W_L .* below the Y leg"),
+    (dict(ONE, ll=0.34), "M1.b: L_L .* Y leg clear of A"),
+    (dict(ll=0.35, gv=4.0, wd=0.5), "M1.b: L_L .* Y leg clear of A"),
     (dict(source=SINGLE, lp=0.76), "M1.b: L_P"),
     (dict(wp=1.35), "M1.b: M_P fingers"),
     (dict(wc=6.04), "M1.b: M_C fingers"),
+    (dict(l_fingers=0), "fingers"),
+    (dict(l_fingers=1.5), "fingers"),
+    (dict(l_fingers=True), "fingers"),
 ])
 def test_size_just_past_a_rule_fails(size, rule):
     with pytest.raises(ParameterError, match=rule):
@@ -39,17 +58,23 @@ def test_size_just_past_a_rule_fails(size, rule):
 
 
 @pytest.mark.parametrize("size", [
-    dict(gv=1.02),
-    dict(ll=0.44),
+    dict(ONE, gv=1.02),
+    dict(ONE, ll=0.44),
     dict(wc=0.60),
     dict(source=SINGLE, wp=0.60),
+    dict(wd=0.30),
+    dict(wd=0.5),
     dict(lc=0.13),
     dict(wp=8.0),
-    dict(wl=0.41),
-    dict(wl=0.50),
+    wide(0.41, **ONE),
+    wide(0.455, **LEG),
+    wide(0.50),
+    dict(ONE, ll=0.36),
+    dict(ll=0.36, gv=4.0, wd=0.5),
     dict(source=SINGLE, lp=0.765),
     dict(wp=1.36),
     dict(wc=6.03),
+    dict(l_fingers=1, wd=0.5),
 ])
 def test_size_at_a_rule_is_drawn(size):
     draw(**size)
@@ -84,8 +109,15 @@ def boundary(cell):
     (StageSize(), 1, 10),
     (StageSize(), 2, 20),
     (StageSize(source=SINGLE), 1, 10),
-    (StageSize(source=SINGLE, gv=2), 1, 7),
-    (StageSize(gv=6), 1, 11),
+    (StageSize(source=SINGLE, gv=2, **ONE), 1, 7),
+    (StageSize(gv=6, **ONE), 1, 11),
+    # two fingers of 0.88 um and M_D of 0.30 um, with the stepped strip
+    # before it, fill the 10 sites; fingers of 0.90 um take an eleventh
+    (StageSize(ll=0.88), 1, 10),
+    (StageSize(ll=0.9), 1, 11),
+    # past its centred width, a single finger starts at the margin instead
+    (StageSize(ll=0.54, l_fingers=1, wd=0.5), 1, 10),
+    (StageSize(ll=0.56, l_fingers=1, wd=0.5), 1, 11),
 ])
 def test_stage_width_in_sites(size, drive, sites):
     width, height = boundary(stages.csl_inv("probe", size, drive))
@@ -181,3 +213,47 @@ def test_buffer_inner_net_is_not_a_pin():
 def test_buffer_drive_must_be_a_whole_count():
     with pytest.raises(ParameterError):
         stages.csl_buf("probe", drive=0)
+
+
+# -- NMOS row ------------------------------------------------------------------
+def nmos_activ(cell):
+    return [r for r in rects(cell, "Activ") if r[3] <= template.NWELL_Y]
+
+
+def test_narrow_m_d_sits_against_the_top_past_a_step():
+    size = StageSize()
+    cell = draw()
+    wide, narrow = sorted(nmos_activ(cell))
+    top = template.NMOS_BOTTOM + size.wl
+    assert wide[1] == pytest.approx(template.NMOS_BOTTOM)
+    assert narrow[3] == pytest.approx(top)
+    assert narrow[3] - narrow[1] == pytest.approx(size.wd)
+    # the step keeps Gat.d from M_D's gate and Cnt.c from the contact before
+    md_left = narrow[0] + 0.07
+    gates = [r for r in rects(cell, "GatPoly") if r[0] == pytest.approx(md_left)]
+    assert len(gates) == 1
+    contacts = [r for r in rects(cell, "Cont") if r[1] < top and r[2] <= narrow[0]]
+    assert max(r[2] for r in contacts) == pytest.approx(narrow[0] - 0.07)
+
+
+def test_m_d_as_wide_as_m_l_has_one_activ():
+    assert len(nmos_activ(draw(wd=0.5))) == 1
+
+
+def test_y_strap_steps_clear_of_the_a_pin():
+    size = StageSize(**LEG)
+    layout = stages.plan(size)
+    assert layout.leg_x is not None
+    cell = draw(**LEG)
+    a_right = layout.input_x + stages.PIN_WIDTH / 2
+    pin = layers.pin("Metal1")
+    metal = rects(cell, "Metal1") + [
+        tuple(round(v, 4) for xy in p.bounding_box() for v in xy)
+        for p in cell.polygons if (p.layer, p.datatype) == pin]
+    legs = [r for r in metal if r[0] == pytest.approx(layout.leg_x)]
+    assert legs and legs[0][0] - a_right >= 0.18 - 1e-9
+    assert legs[0][3] == pytest.approx(layout.gate_contact_y + stages.PAD / 2)
+
+
+def test_drawn_row_needs_no_leg():
+    assert stages.plan(StageSize()).leg_x is None

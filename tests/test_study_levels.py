@@ -165,9 +165,9 @@ def test_gain_ratio_of_the_schematic():
 
 @pytest.mark.parametrize("old, new", [
     ("xmd    y     y", "xmx    y     y"),
-    ("l=2.5u", "l=2.5q"),
-    ("w=0.5u l=0.5u", "w=0.5u"),
-    ("w=0.5u l=0.5u", "w=0.5u l=0.5"),
+    ("l=1.32u", "l=1.32q"),
+    ("w=1u l=0.88u", "w=1u"),
+    ("w=1u l=0.88u", "w=1u l=0.88"),
 ])
 def test_gain_ratio_of_a_broken_netlist_fails(old, new):
     text = netlist.write()

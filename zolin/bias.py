@@ -245,8 +245,7 @@ def csl_bias_ref(name="csl_bias_ref"):
 
     # A joined to M_L's source strap
     source_x = snap(replica.nmos_left + R("Cnt.c") + R("Cnt.a") / 2)
-    drawing.rect("Metal1", source_x - STRAP_WIDTH / 2, 0.6,
-                 a_x + stages.PIN_WIDTH / 2, 1.0)
+    drawing.rect("Metal1", source_x - STRAP_WIDTH / 2, 0.6, a_x, 1.0)
     _via1(drawing, ro_x, GATE)
 
     # MN1 (RO, drains D1) and MN2 (VREF, drains VBP) on a TAIL source

@@ -9,14 +9,15 @@ TABLE = Path(__file__).with_name("design_values.toml")
 
 SECTIONS = {
     "reference": ("k", "divider_strips", "strip_width", "strip_length"),
-    "stage":     ("gv", "wl", "ll", "wp", "lp", "wc", "lc"),
+    "stage":     ("gv", "wl", "ll", "l_fingers", "wd", "wp", "lp", "wc",
+                  "lc"),
     "bias":      ("pair_finger", "ref_finger", "pair_fingers", "pair_length",
                   "mirror_width", "mirror_length", "copy_width",
                   "copy_length", "row_length", "diode_width", "diode_length",
                   "pull_up_width", "pull_up_length", "kick_length",
                   "sense_length", "vbc_cap_length", "vbp_cap_length"),
 }
-COUNTS = ("divider_strips", "pair_fingers")
+COUNTS = ("divider_strips", "pair_fingers", "l_fingers")
 
 
 class DesignError(ValueError):

@@ -14,6 +14,10 @@ R = rules.value
 # Source strip at the end of a row, and a drain strip shared by two gates
 END_STRIP = R("Cnt.c") + R("Cnt.a") + R("Cnt.f")
 SHARED_STRIP = 2 * R("Cnt.f") + R("Cnt.a")
+# A shared strip where the Activ steps down to a narrower last gate: its
+# contact keeps Cnt.f from the gate before, and the step keeps Cnt.c from
+# the contact and Gat.d from the narrower gate's poly
+STEPPED_STRIP = R("Cnt.f") + R("Cnt.a") + R("Cnt.c") + R("Gat.d")
 
 STRAP_WIDTH = 0.20
 PAD = t.LINE_PAD
@@ -111,11 +115,16 @@ def poly_bar(drawing, x0, x1, y):
 
 @dataclass(frozen=True)
 class Folded:
-    """Diffusion strips and gates of one Activ, left to right."""
+    """Diffusion strips and gates of one Activ, left to right.
+
+    last_bottom is the bottom of the last gate and the end strip beyond it,
+    which may be narrower than the rest and then sit against the top."""
     strips: tuple
     gates: tuple
     bottom: float
     top: float
+    last_bottom: float = None
+    stepped: bool = False
 
     @property
     def left(self):
@@ -126,35 +135,56 @@ class Folded:
         return self.strips[-1][1]
 
     def centre(self, index):
+        """Centre of the contacts of a strip."""
         x0, x1 = self.strips[index]
         if index == 0:
             return snap(x0 + R("Cnt.c") + R("Cnt.a") / 2)
         if index == len(self.strips) - 1:
             return snap(x1 - R("Cnt.c") - R("Cnt.a") / 2)
+        if self.stepped and index == len(self.strips) - 2:
+            return snap(x0 + R("Cnt.f") + R("Cnt.a") / 2)
         return snap((x0 + x1) / 2)
 
 
-def folded(drawing, left, bottom, finger, lengths):
-    """Activ with a gate of each length, end strips and shared strips."""
+def folded(drawing, left, bottom, finger, lengths, last_width=None):
+    """Activ with a gate of each length, end strips and shared strips.
+
+    With last_width, the last gate and the end strip beyond it are that
+    wide, against the top; the strip before that gate is a stepped one,
+    and the Activ steps down Gat.d before the gate."""
+    stepped = last_width is not None and last_width < finger - 1e-9
     strips = []
     gates = []
     x = left
     for index, length in enumerate(lengths):
-        strip = END_STRIP if index == 0 else SHARED_STRIP
+        strip = SHARED_STRIP
+        if index == 0:
+            strip = END_STRIP
+        elif stepped and index == len(lengths) - 1:
+            strip = STEPPED_STRIP
         strips.append((snap(x), snap(x + strip)))
         x += strip
         gates.append((snap(x), snap(x + length)))
         x += length
     strips.append((snap(x), snap(x + END_STRIP)))
     top = bottom + finger
-    drawing.rect("Activ", left, bottom, strips[-1][1], top)
-    return Folded(tuple(strips), tuple(gates), snap(bottom), snap(top))
+    if not stepped:
+        drawing.rect("Activ", left, bottom, strips[-1][1], top)
+        return Folded(tuple(strips), tuple(gates), snap(bottom), snap(top),
+                      snap(bottom))
+    step = gates[-1][0] - R("Gat.d")
+    drawing.rect("Activ", left, bottom, step, top)
+    drawing.rect("Activ", step, top - last_width, strips[-1][1], top)
+    return Folded(tuple(strips), tuple(gates), snap(bottom), snap(top),
+                  snap(top - last_width), True)
 
 
 def gate(drawing, device, index, top):
     """GatPoly of one gate from its end cap below Activ up to top."""
     x0, x1 = device.gates[index]
-    return drawing.rect("GatPoly", x0, device.bottom - R("Gat.c"), x1, top)
+    bottom = (device.last_bottom if index == len(device.gates) - 1
+              else device.bottom)
+    return drawing.rect("GatPoly", x0, bottom - R("Gat.c"), x1, top)
 
 
 # ------------------------------------------------------------------------------

@@ -8,7 +8,8 @@ from dataclasses import dataclass
 from zolin import devices, rules
 from zolin.design import STAGE
 from zolin import template as t
-from zolin.devices import END_STRIP, PAD, SHARED_STRIP, STRAP_WIDTH
+from zolin.devices import (END_STRIP, PAD, SHARED_STRIP, STEPPED_STRIP,
+                           STRAP_WIDTH)
 from zolin.drawing import Drawing, snap, snap_up
 
 R = rules.value
@@ -40,13 +41,16 @@ class StageSize:
     lc: float = STAGE["lc"]
     wl: float = STAGE["wl"]
     ll: float = STAGE["ll"]
+    l_fingers: int = STAGE["l_fingers"]
+    wd: float = STAGE["wd"]
     source: str = CASCODE
     p_fingers: int = 2
     c_fingers: int = 2
 
     @property
     def ld(self):
-        return snap(self.gv * self.ll)
+        """M_D's length from Gv = (W/L)_L / (W/L)_D."""
+        return snap(self.gv * self.ll * self.wd / (self.l_fingers * self.wl))
 
 
 @dataclass(frozen=True)
@@ -83,10 +87,16 @@ class Plan:
     output_x: float
     width: float
     gate_contact_y: float
+    leg_x: float         # left edge of the Y leg beside A, or None
 
 
 def _round_up_sites(width):
     return math.ceil(width / t.SITE_WIDTH - 1e-9) * t.SITE_WIDTH
+
+
+def nmos_lengths(size):
+    """Gate lengths of the NMOS row, left to right: M_L's fingers, M_D."""
+    return (size.ll,) * size.l_fingers + (size.ld,)
 
 
 def plan(size):
@@ -97,25 +107,54 @@ def plan(size):
     c_left = p_right + R("Act.b")
     c_right = c_left + 2 * END_STRIP + SHARED_STRIP + 2 * size.lc
     c_drain_x = c_left + END_STRIP + size.lc + SHARED_STRIP / 2
-
-    # A sits on the first Metal2 track that leaves M_L inside the margin
-    tracks = math.ceil((margin + END_STRIP + size.ll / 2) / t.METAL2_PITCH
-                       - 1e-9)
-    input_x = tracks * t.METAL2_PITCH
-    nmos_left = input_x - END_STRIP - size.ll / 2
-    nmos_right = nmos_left + 2 * END_STRIP + SHARED_STRIP + size.ll + size.ld
-    nmos_drain_x = nmos_left + END_STRIP + size.ll + SHARED_STRIP / 2
-
     cascode = size.source == CASCODE
     pmos_right = c_right if cascode else p_right
-    width = _round_up_sites(max(nmos_right, pmos_right) + margin)
+
+    # The NMOS row: source, M_L, Y, M_L, source ..., M_D, end strip; the
+    # strip before a narrower M_D is a stepped one
+    row = (2 * END_STRIP + size.l_fingers * SHARED_STRIP
+           + sum(nmos_lengths(size)))
+    if size.wd < size.wl - 1e-9:
+        row += STEPPED_STRIP - SHARED_STRIP
+
+    # A sits on the first Metal2 track whose gate contact M_L's first gate
+    # can hold with the row at the margin. The row is centred on A where
+    # that costs no site, and otherwise starts as far left as A allows.
+    held = R("Cnt.a") / 2 + R("Cnt.d")
+    tracks = math.ceil((margin + END_STRIP + held) / t.METAL2_PITCH - 1e-9)
+    input_x = tracks * t.METAL2_PITCH
+    centred = max(margin, input_x - END_STRIP - size.ll / 2)
+    leftmost = max(margin, input_x + held - size.ll - END_STRIP)
+
+    def width_from(left):
+        return _round_up_sites(max(left + row, pmos_right) + margin)
+
+    # The Y strap beside A steps right, above its contacts, where it would
+    # come within M1.b of the A pin; the leg must overlap the strap
+    a_right = input_x + PIN_WIDTH / 2
+
+    def leg_from(left):
+        drain_x = snap(left + END_STRIP + size.ll + SHARED_STRIP / 2)
+        if drain_x - STRAP_WIDTH / 2 - a_right >= R("M1.b") - 1e-9:
+            return None, True
+        leg = snap_up(a_right + R("M1.b"))
+        return leg, drain_x + STRAP_WIDTH / 2 - leg >= R("M1.a") - 1e-9
+
+    nmos_left = centred
+    if width_from(leftmost) < width_from(centred) and leg_from(leftmost)[1]:
+        nmos_left = leftmost
+    leg_x, _ = leg_from(nmos_left)
+    nmos_right = nmos_left + row
+    nmos_drain_x = nmos_left + END_STRIP + size.ll + SHARED_STRIP / 2
+
+    width = width_from(nmos_left)
     gate_contact_y = (t.NMOS_BOTTOM + size.wl + R("Cnt.e")
                       + R("Cnt.a") / 2)
     return Plan(margin, p_left, p_right, snap(p_drain_x), c_left, c_right,
                 snap(c_drain_x), snap(input_x), snap(nmos_left),
                 snap(nmos_right), snap(nmos_drain_x),
                 snap(c_drain_x if cascode else p_drain_x), width,
-                snap(gate_contact_y))
+                snap(gate_contact_y), leg_x)
 
 
 def _rail_clear():
@@ -157,6 +196,10 @@ def check_stage(size, drive=1):
     if size.gv <= 1:
         raise ParameterError(f"Gv = {size.gv}: Gv must be greater than 1, so "
                              "that M_L is stronger than M_D")
+    if (isinstance(size.l_fingers, bool) or not isinstance(size.l_fingers, int)
+            or size.l_fingers < 1):
+        raise ParameterError(f"M_L of {size.l_fingers} fingers: the count "
+                             "must be a whole number from 1")
     for label, fingers in (("M_P", size.p_fingers), ("M_C", size.c_fingers)):
         if fingers != 2:
             raise ParameterError(f"{label} is drawn as two fingers around one "
@@ -164,11 +207,12 @@ def check_stage(size, drive=1):
     try:
         length_d = size.ld
     except ValueError:
-        raise ParameterError(f"grid: L_D of Gv times L_L ({size.gv} x "
-                             f"{size.ll} um) is off the {R('grid')} um "
+        raise ParameterError(f"grid: L_D of Gv x L_L x W_D / W_L ({size.gv} "
+                             f"x {size.ll} x {size.wd} / {size.l_fingers} x "
+                             f"{size.wl} um) is off the {R('grid')} um "
                              "grid") from None
     cascode = size.source == CASCODE
-    widths = [("W_L", size.wl), ("W_P finger", size.wp / 2)]
+    widths = [("W_L", size.wl), ("W_D", size.wd), ("W_P finger", size.wp / 2)]
     lengths = [("L_L", size.ll), ("L_D", length_d), ("L_P", size.lp)]
     if cascode:
         widths.append(("W_C finger", size.wc / 2))
@@ -192,6 +236,10 @@ def check_stage(size, drive=1):
             raise ParameterError(f"Cnt.d: {label} of {length} um can't "
                                  "enclose its gate contact")
 
+    if size.wd > size.wl + 1e-9:
+        raise ParameterError(f"W_D of {size.wd} um is wider than the M_L "
+                             f"fingers' {size.wl} um; M_D is drawn against "
+                             "their top")
     band = t.PMOS_TOP - t.PMOS_BOTTOM
     if size.wp / 2 > band + 1e-9:
         raise ParameterError(f"template height: two M_P fingers of "
@@ -211,9 +259,31 @@ def check_stage(size, drive=1):
                              "the NMOS drain contact clear of the VSS rail")
 
     a_right = layout.input_x + PIN_WIDTH / 2
-    if layout.nmos_drain_x - STRAP_WIDTH / 2 - a_right < R("M1.b") - 1e-9:
-        raise ParameterError(f"M1.b: L_L of {size.ll} um brings the NMOS "
-                             "drain strap within M1.b of the A pin")
+    if layout.leg_x is not None:
+        strap_right = layout.nmos_drain_x + STRAP_WIDTH / 2
+        if strap_right - layout.leg_x < R("M1.a") - 1e-9:
+            raise ParameterError(f"M1.b: L_L of {size.ll} um brings the NMOS "
+                                 "drain strap within M1.b of the A pin, and "
+                                 "a Y leg clear of A can't overlap it")
+        _, contact_end = devices.contact_span(
+            max(t.NMOS_BOTTOM + R("Cnt.c"), _rail_clear()),
+            nmos_top - R("Cnt.c"))
+        # the strap below the leg meets the A pin corner to corner, and
+        # the kit's M1.b is measured Euclidean
+        below = layout.gate_contact_y - PAD / 2 - contact_end - R("M1.c1")
+        beside = layout.nmos_drain_x - STRAP_WIDTH / 2 - a_right
+        if below < 0 or math.hypot(below, beside) < R("M1.b") - 1e-9:
+            raise ParameterError(f"M1.b: W_L of {size.wl} um leaves the NMOS "
+                                 "drain strap within M1.b of the A pin below "
+                                 "the Y leg")
+        next_strap = (layout.nmos_drain_x + size.ll + SHARED_STRIP
+                      if size.l_fingers > 1
+                      else layout.nmos_right - R("Cnt.c") - R("Cnt.a") / 2)
+        if (next_strap - STRAP_WIDTH / 2 - layout.leg_x - STRAP_WIDTH
+                < R("M1.b") - 1e-9):
+            raise ParameterError(f"M1.b: L_L of {size.ll} um brings the Y "
+                                 "leg within M1.b of the source strap "
+                                 "beside it")
     if not cascode and (layout.p_drain_x - PIN_WIDTH / 2 - a_right
                         < R("M1.b") - 1e-9):
         raise ParameterError(f"M1.b: L_P of {size.lp} um brings the Y strap "
@@ -278,22 +348,50 @@ def _body(drawing, x0, size, input="A", output="Y", diode=True):
     cascode = size.source == CASCODE
     half = R("Cnt.a") / 2
 
-    # NMOS: source, M_L, drain Y, M_D, source
+    # NMOS: source, M_L, Y, M_L, source ..., M_D, end strip. The strips
+    # alternate between VSS and Y; M_L's fingers share one gate line.
+    fingers = size.l_fingers
     nmos = devices.folded(drawing, x0 + layout.nmos_left, t.NMOS_BOTTOM,
-                          size.wl, (size.ll, size.ld))
+                          size.wl, nmos_lengths(size), last_width=size.wd)
+    # M_L's gates end in a bar of the least width, low above the row, and
+    # only a head around A's contact rises to the contact height. GatPoly of
+    # A kept low stays clear of the ends of M_P's gates, whose VBP a wide
+    # bar at the contact height would couple to A.
     gate_y = layout.gate_contact_y
     poly_top = gate_y + half + R("Cnt.d")
-    for index in (0, 1):
-        devices.gate(drawing, nmos, index, poly_top)
-    low = t.NMOS_BOTTOM + R("Cnt.c")
+    bar_bottom = nmos.top + R("Gat.d")
+    bar_top = bar_bottom + R("Gat.a")
+    for index in range(fingers):
+        devices.gate(drawing, nmos, index, bar_top)
+    devices.gate(drawing, nmos, fingers, poly_top)
+    drawing.rect("GatPoly", nmos.gates[0][0], bar_bottom,
+                 nmos.gates[fingers - 1][1], bar_top)
+    head = half + R("Cnt.d")
+    drawing.rect("GatPoly", x0 + layout.input_x - head, gate_y - head,
+                 x0 + layout.input_x + head, poly_top)
     high = nmos.top - R("Cnt.c")
-    for index in (0, 2):
-        devices.strap(drawing, nmos.centre(index), low, high,
-                      down_to=devices.vss_edge(), pin=True)
     jog_bottom = gate_y - PAD / 2
     jog_top = gate_y + PAD / 2
-    devices.strap(drawing, nmos.centre(1), max(low, _rail_clear()), high,
-                  up_to=jog_top, pin=bool(output))
+    y_wire = drawing.pin if output else drawing.rect
+    y_straps = []
+    for index in range(fingers + 2):
+        x = nmos.centre(index)
+        bottom = nmos.last_bottom if index == fingers + 1 else nmos.bottom
+        low = bottom + R("Cnt.c")
+        if index % 2 == 0:
+            devices.strap(drawing, x, low, high,
+                          down_to=devices.vss_edge(), pin=True)
+        elif index == 1 and layout.leg_x is not None:
+            box, (_, end) = devices.strap(drawing, x, max(low, _rail_clear()),
+                                          high, pin=bool(output))
+            leg_x = x0 + layout.leg_x
+            y_wire("Metal1", leg_x, end + R("M1.c1") - STRAP_WIDTH,
+                   leg_x + STRAP_WIDTH, jog_top)
+            y_straps.append((leg_x, leg_x + STRAP_WIDTH))
+        else:
+            devices.strap(drawing, x, max(low, _rail_clear()), high,
+                          up_to=jog_top, pin=bool(output))
+            y_straps.append((x - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2))
 
     # input A on M_L's gate contact
     input_x = x0 + layout.input_x
@@ -304,19 +402,19 @@ def _body(drawing, x0, size, input="A", output="Y", diode=True):
         drawing.label("Metal1", input, input_x, gate_y, devices.INPUT)
 
     # M_D gate on the Y jog, or on M_L's gate by a bar over the drain
-    md_left, md_right = nmos.gates[1]
+    md_left, md_right = nmos.gates[fingers]
     output_x = x0 + layout.output_x
-    jog_right = output_x + PIN_WIDTH / 2
+    jog_right = max([output_x + PIN_WIDTH / 2]
+                    + [right for _, right in y_straps])
     if diode:
         md_contact_x = min(max(output_x, md_left + R("Cnt.d") + half),
                            md_right - R("Cnt.d") - half)
         drawing.square("Cont", md_contact_x, gate_y, R("Cnt.a"))
         jog_right = max(jog_right, md_contact_x + PAD / 2)
     else:
-        drawing.rect("GatPoly", nmos.gates[0][1], nmos.top + R("Gat.d"),
-                     md_left, poly_top)
-    output_wire("Metal1", nmos.centre(1) - STRAP_WIDTH / 2, jog_bottom,
-                jog_right, jog_top)
+        drawing.rect("GatPoly", nmos.gates[0][1], bar_bottom, md_left,
+                     bar_top)
+    output_wire("Metal1", y_straps[0][0], jog_bottom, jog_right, jog_top)
     if output:
         drawing.label("Metal1", output, output_x, gate_y, devices.OUTPUT)
 

@@ -25,8 +25,8 @@ STRIPS_BELOW = 18
 #              w      l     ng
 REPLICA_P   = (8.0,   1.0,  2)
 REPLICA_C   = (2.0,   0.13, 2)
-REPLICA_L   = (0.5,   0.5,  1)
-REPLICA_D   = (0.5,   2.5,  1)
+REPLICA_L   = (1.0,   0.88, 2)
+REPLICA_D   = (0.3,   1.32, 1)
 PAIR_RO     = (1.82,  1.0,  4)
 PAIR_REF    = (2.0,   1.0,  4)
 MIRROR      = (2.0,   1.0,  1)
