@@ -21,27 +21,27 @@ The devices are listed in the following table. The schematic is
 ``cdl/csl_bias_ref.cdl``, and the layout is drawn by ``zolin/bias.py`` from
 the same values.
 
-========  ============  =================  ==================================================
-device    type          W / L (µm)         role
-========  ============  =================  ==================================================
-XR1-XR25  rppd          0.50 / 5.00 each   divider, V_REF after the seventh strip
-MRP       sg13_lv_pmos  8 / 1, 2 fingers   replica M_P, gate VBP
-MRC       sg13_lv_pmos  2 / 0.13, 2 fingers  replica M_C, gate VBC
-MRL, MRD  sg13_lv_nmos  0.5 / 0.5, 0.5 / 2.5  replica M_L (gate at VSS) and M_D, output RO
-MN1       sg13_lv_nmos  1.82 / 1, 4 fingers  amplifier input on RO, drain D1
-MN2       sg13_lv_nmos  2 / 1, 4 fingers   amplifier input on VREF, drain VBP
-MP1, MP2  sg13_lv_pmos  2 / 1 each         mirror load, diode on D1, output VBP
-MT        sg13_lv_nmos  2 / 1, 4 fingers   amplifier tail, gate NC
-MPC       sg13_lv_pmos  4 / 1              copy of I/2 from VBP into NC
-MNC       sg13_lv_nmos  2 / 1, 4 fingers   diode on NC
-MNV       sg13_lv_nmos  4 / 1, 8 fingers   sink of I from VBC
-MPV       sg13_lv_pmos  0.30 / 0.26        VBC diode
-MSP       sg13_lv_pmos  0.30 / 8, gate VSS  start-up pull-up of S
-MSN       sg13_lv_nmos  1 / 0.5, 2 fingers  start-up sense, gate NC
-MSK       sg13_lv_nmos  0.5 / 2            start-up kick, pulls VBP down while S is high
-MCP       sg13_lv_pmos  4 / 8              VBP decoupling to VDD
-MCC       sg13_lv_pmos  3.48 / 2           VBC decoupling to VDD
-========  ============  =================  ==================================================
+========  ============  ===============================  ==================================================
+device    type          W / L (µm)                       role
+========  ============  ===============================  ==================================================
+XR1-XR25  rppd          0.50 / 5.00 each                 divider, V_REF after the seventh strip
+MRP       sg13_lv_pmos  8 / 1, 2 fingers                 replica M_P, gate VBP
+MRC       sg13_lv_pmos  2 / 0.13, 2 fingers              replica M_C, gate VBC
+MRL, MRD  sg13_lv_nmos  1 / 0.88, 2 fingers; 0.3 / 1.32  replica M_L (gate at VSS) and M_D, output RO
+MN1       sg13_lv_nmos  1.82 / 1, 4 fingers              amplifier input on RO, drain D1
+MN2       sg13_lv_nmos  2 / 1, 4 fingers                 amplifier input on VREF, drain VBP
+MP1, MP2  sg13_lv_pmos  2 / 1 each                       mirror load, diode on D1, output VBP
+MT        sg13_lv_nmos  2 / 1, 4 fingers                 amplifier tail, gate NC
+MPC       sg13_lv_pmos  4 / 1                            copy of I/2 from VBP into NC
+MNC       sg13_lv_nmos  2 / 1, 4 fingers                 diode on NC
+MNV       sg13_lv_nmos  4 / 1, 8 fingers                 sink of I from VBC
+MPV       sg13_lv_pmos  0.30 / 0.26                      VBC diode
+MSP       sg13_lv_pmos  0.30 / 8, gate VSS               start-up pull-up of S
+MSN       sg13_lv_nmos  1 / 0.5, 2 fingers               start-up sense, gate NC
+MSK       sg13_lv_nmos  0.5 / 2                          start-up kick, pulls VBP down while S is high
+MCP       sg13_lv_pmos  4 / 8                            VBP decoupling to VDD
+MCC       sg13_lv_pmos  3.48 / 2                         VBC decoupling to VDD
+========  ============  ===============================  ==================================================
 
 The amplifier is a single stage with an NMOS pair, because the inputs sit at
 0.72 VDD and a PMOS pair would not fit under 1.08 V. Its tail is not set by
@@ -122,33 +122,35 @@ The rows of the bias bench (``benches/bias.sp``, measured by
 ``benches/bias_measure.py``) run on the extracted netlists of
 ``csl_bias_ref``, ``csl_inv_x1`` and ``csl_tap`` at both locked corners and
 three temperatures. The figures below are from
-``signoff run signoff/zolin.toml`` on commit 4d6b9ba.
+``signoff run signoff/zolin.toml`` on commit 4e8cc27, after M_L and M_D
+of the x1 stage and of the replica were resized (``doc/levels.rst``,
+Section 6).
 
-=======================  =======  =======  =======  =======  =======  =======  ==============
-figure                   tt -40   tt 27    tt 125   ss -40   ss 27    ss 125   limit
-=======================  =======  =======  =======  =======  =======  =======  ==============
-slice current (µA)       17.49    13.76    10.08    10.09    8.29     6.43     5 to 20
-V_OH - V_REF, same VDD    5.3      5.8      7.3      5.2      5.8      7.1     ±10 mV
-V_OH - V_REF, VDD - 5 mV  -8.3     -8.2     -7.6     -7.8     -7.6     -6.9    ±10 mV
-start, one slice (µs)    0.038    0.051    0.072    0.039    0.054    0.079    at most 1
-start, 400 slices (µs)   2.63     3.52     5.0      2.77     3.79     5.0      at most 1
-overshoot, largest       0.137    0.121    0.108    0.141    0.130    0.120    at most 0.20
-ringing past 1 µs        0        0        0        0.00002  0        0        at most 0.02
-supply of the slice (µA) 72.9     61.7     50.6     46.2     40.7     35.2     none
-VBP (V)                  0.613    0.648    0.722    0.497    0.529    0.599
-VBC (V)                  0.255    0.292    0.360    0.213    0.238    0.290
-=======================  =======  =======  =======  =======  =======  =======  ==============
+========================  =======  =======  =======  =======  =======  =======  ==============
+figure                    tt -40   tt 27    tt 125   ss -40   ss 27    ss 125   limit
+========================  =======  =======  =======  =======  =======  =======  ==============
+slice current (µA)        17.65    14.52    11.07    9.51     8.24     6.73     5 to 20
+V_OH - V_REF, same VDD    5.4      5.9      7.5      5.2      5.8      7.2      ±10 mV
+V_OH - V_REF, VDD - 5 mV  -8.1     -7.7     -6.7     -7.6     -7.1     -6.2     ±10 mV
+start, one slice (µs)     0.038    0.051    0.072    0.040    0.054    0.080    at most 1
+start, 400 slices (µs)    2.63     3.51     5.00     2.81     3.81     5.00     at most 1
+overshoot, largest        0.131    0.108    0.088    0.143    0.129    0.113    at most 0.20
+ringing past 1 µs         0        0        0        0.00002  0        0        at most 0.02
+supply of the slice (µA)  73.4     63.9     53.5     44.5     40.6     36.1     none
+VBP (V)                   0.611    0.641    0.711    0.502    0.529    0.594
+VBC (V)                   0.253    0.279    0.338    0.223    0.238    0.282
+========================  =======  =======  =======  =======  =======  =======  ==============
 
 The errors are in mV. The start times are the largest of the four runs
 (ramps of 10 ns and 10 µs, VBP held at VSS or at VDD until the ramp ends);
 5.0 µs means that a line had not settled within the 5 µs that the run
 lasts. The largest overshoot is always the 0.14 pC step on a line of one
 slice, which drives the amplifier to its limit, and the same step of the
-other sign gives at most 0.009. On 400 slices the step overshoots by at
-most 0.00002, and the 0.35 fC step on one slice by 0.026 to 0.047.
+other sign gives at most 0.007. On 400 slices the step overshoots by at
+most 0.00002, and the 0.35 fC step on one slice by 0.015 to 0.037.
 
-VDD - VBC is 0.87 V to 0.95 V at -40 °C, 0.84 V to 0.91 V at 27 °C and
-0.79 V to 0.84 V at 125 °C, so the VBC diode follows the temperature
+VDD - VBC is 0.86 V to 0.95 V at -40 °C, 0.84 V to 0.92 V at 27 °C and
+0.80 V to 0.86 V at 125 °C, so the VBC diode follows the temperature
 with M_P, which needs less V_SD when hot.
 
 5 Hand calculation
@@ -164,8 +166,8 @@ the sheet resistance, 0.8640 V at tt and 0.7776 V at ss. The bench prints
 
 The slice draws the replica current I, the copy I/2 in MPC, the tail I/2
 and the VBC branch I, so its supply is 3I plus the divider. With I from
-the row bias_current this gives 59.2 µA at tt and 27 °C against 61.7 µA
-simulated, and 34.0 µA at ss and 125 °C against 35.2 µA. The rest is the
+the row bias_current this gives 61.5 µA at tt and 27 °C against 63.9 µA
+simulated, and 34.9 µA at ss and 125 °C against 36.1 µA. The rest is the
 start-up pull-up and the longer drain of MPC, which raises the copy by
 channel-length modulation. Both figures would show a factor of 2 in the
 divider or a mirror ratio.
@@ -181,7 +183,9 @@ amplifier current gave 0.78 µs to 2.06 µs on the schematic
 replica error, so the design was left as it is. The row
 ``bias_start_block`` stands in ``signoff/pending``.
 
-The rows run without mismatch. In 40 mismatch samples at tt and -40 °C,
+The bias rows run without mismatch; the levels rows under mismatch draw a
+sample for every device of the bias slice as well (``doc/levels.rst``,
+Section 6). In 40 mismatch samples at tt and -40 °C,
 run by the design review on the schematic, the replica's offset had a
 sigma of 4.3 mV, and 16 of 40 slices on 5 mV less
 VDD fell outside 10 mV of V_REF (design review, row B4). The fast corner

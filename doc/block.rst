@@ -15,7 +15,7 @@ netlist and the fixed cells are written by ``python -m zolin.block`` into
 ``make block`` runs the flow into ``build/block/``.
 
 The figures below come from ``make block`` in the block stage of
-``.ci/run`` on a fresh clone of commit ae4704c, with CI=true and an empty
+``.ci/run`` on a fresh clone of commit 4e8cc27, with CI=true and an empty
 HOME, restricted to 2 cores with ``taskset -c 0,1`` (``doc/ci_time.rst``).
 The same clone's signoff stage gave the sign-off result of Section 6.
 
@@ -106,11 +106,11 @@ from the DEF, and the report fails unless they agree with OpenROAD's within
 figure                  value
 ======================  ==========================================================
 instances               32 csl_inv_x1, 8 csl_buf_x2, 8 csl2cmos_x1, 1 csl_bias_ref, 48 csl_tap
-fill                    66 csl_fill_8 (35 by the rule), 28 csl_fill_4, 30 csl_fill_2, 31 csl_fill_1
+fill                    65 csl_fill_8 (35 by the rule), 27 csl_fill_4, 34 csl_fill_2, 35 csl_fill_1
 logic sites             824, holding 80 x1 current sources
 utilisation             79.6 % of the core before fill, taps, bias slice and the netlist's fill included
-wire length             868 µm (Metal2 99 µm, Metal3 397 µm, Metal4 371 µm)
-vias                    220
+wire length             820 µm (Metal2 107 µm, Metal3 364 µm, Metal4 349 µm)
+vias                    202
 detailed routing        no violation
 ======================  ==========================================================
 
@@ -121,18 +121,18 @@ divided by the 80 sources. The logic cells' sources are counted from their
 CDL, one for each PMOS with its gate on VBP and its drain off VDD
 (``csl_inv_x1`` 1, ``csl_buf_x2`` 3, ``csl2cmos_x1`` 3).
 
-========  ===============  ===============
-corner    VBC per source   VBP per source
-========  ===============  ===============
-tt 27 °C  72.0 fF          100.6 fF
-tt -40 °C 73.1 fF          104.5 fF
-ss -40 °C 70.9 fF          98.4 fF
-ss 125 °C 68.6 fF          88.5 fF
-========  ===============  ===============
+=========  ===============  ===============
+corner     VBC per source   VBP per source
+=========  ===============  ===============
+tt 27 °C   71.6 fF          99.2 fF
+tt -40 °C  72.6 fF          103.0 fF
+ss -40 °C  70.5 fF          97.0 fF
+ss 125 °C  68.2 fF          87.3 fF
+=========  ===============  ===============
 
-By hand at ss and 125 °C, VBC is (48 × 65.8 + 66 × 34.9 + 28 × 0.56 +
-30 × 0.26 + 31 × 0.14) fF / 80 = 68.6 fF, and VBP is (48 × 41.4 + 66 × 59.7 +
-28 × 40.7 + 30 × 0.28 + 31 × 0.15) fF / 80 = 88.5 fF. The rule alone
+By hand at ss and 125 °C, VBC is (48 × 65.8 + 65 × 34.9 + 27 × 0.56 +
+34 × 0.26 + 35 × 0.14) fF / 80 = 68.2 fF, and VBP is (48 × 41.4 + 65 × 59.7 +
+27 × 40.7 + 34 × 0.28 + 35 × 0.15) fF / 80 = 87.3 fF. The rule alone
 guarantees 27.2 fF and 32.8 fF. The block holds about 2.5 times that, because
 the fill step fills every free site and the ten short rows carry 48 taps
 for 80 sources.
@@ -150,15 +150,15 @@ stage      seconds
 floorplan  0.01
 pdn        0.01
 place      0.03
-route      2.41
+route      2.37
 write      0.01
 gds        0.01
-all        2.48
+all        2.44
 =========  ==========
 
 The plan's budget for the routed block is 5 minutes on 2 cores, so the
-block uses about 2 % of it. A run of the same commit on 8 cores wrote the
-same DEF. signoff's routed check took 38 s of the signoff
+block uses about 2 % of it. A run of ``make block`` on the same sources
+without the 2-core restriction, on the 8-core host, wrote the same DEF. signoff's routed check took 54 s of the signoff
 stage for the block's DRC and LVS.
 
 6 Sign-off
@@ -167,7 +167,7 @@ stage for the block's DRC and LVS.
 In the signoff stage of the same run, the routed check passed 11 of 11
 items: each of the nine row cells is in the block's GDS as now drawn, the
 kit's KLayout DRC deck finds no violation, and the LVS of the flattened
-block matches all 635 devices, which is the count of the placed cells' CDL
+block matches all 632 devices, which is the count of the placed cells' CDL
 devices. The block's timing, antennas and metal
 density are not checked, and no Liberty view exists to time it.
 

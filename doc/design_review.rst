@@ -12,8 +12,8 @@ plan added the cases S1 to S4, which were checked by short ngspice runs in
 ``study/review2``. The review of the cascoded current source added the
 findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
 a run can. The review of the bias slice added B1 to B5, the review of the
-mismatch rows and the start-up change D1 to D3, the quiet-supply
-benches Q1 to Q3, and the routed block P1 and P2. A row marked open
+mismatch rows and the start-up change D1 to D3, the mismatch trial M1 to
+M4, the quiet-supply benches Q1 to Q3, and the routed block P1 and P2. A row marked open
 is not covered yet, and its item stands in ``signoff/pending`` where a row
 of the specification or a part of the plan covers it.
 
@@ -401,8 +401,8 @@ summarised after it.
        locked levels rows under mismatch (30 samples, mean less three
        sigma), where the bias slice's devices draw their own samples.
      - rows voh_3sigma, swing_3sigma, nm_h_3sigma, nm_l_3sigma and
-       headroom_3sigma; nm_h_3sigma misses (D1)
-     - open, listed
+       headroom_3sigma, all met since M_L and M_D were resized (D1, M1)
+     - covered
    * - B5
      - low
      - At ff the slice current is 26.7 µA at -40 °C and 20.6 µA at 27 °C,
@@ -421,7 +421,7 @@ and staying off on the 400-slice step; and saturation of MNV, MT and MPC.
 M_P keeps 12 mV of margin at ss and 125 °C and 10 mV at 150 °C.
 
 5 Findings of the mismatch and start-up review
-=============================================
+==============================================
 
 The plan added five levels rows under mismatch to the locked limits and
 asked for a tail that does not depend on VBP. Its review found the
@@ -442,19 +442,23 @@ following faults.
      - The trial's M_L 1 µm / 1 µm and M_D 1 µm / 5 µm do not fit the
        10-site x1 slice, and at 0.50 µm / 0.54 µm NM_H at three sigma is
        about 0.088 V.
-     - Room for larger NMOS devices comes from M_P, from folding or from
-       finer steps of k, tried under mismatch before they are drawn.
-     - row nm_h_3sigma: 0.0777 V at ss and -40 °C against 0.10 V on the
-       drawn x1, listed in signoff/pending
-     - open
+     - Room comes from folding: M_L as two fingers of 0.50 µm / 0.88 µm
+       and M_D of 0.30 µm / 1.32 µm, still Gv 5, in the 10 sites.
+       Candidates were tried in the netlist under mismatch before the
+       chosen one was drawn (doc/levels.rst, Section 6).
+     - row nm_h_3sigma: 0.145 V at ss and -40 °C on the drawn x1; the area
+       goal, 30.24 µm²; study/mismatch/results.rst
+     - covered
    * - D2
      - medium
      - Thirty samples leave the mean less three sigma uncertain by 0.43 σ.
-     - The design sizes to the mean less 3.9 sample sigmas, and the
-       datasheet says what the figure means.
-     - the design procedure, not written; doc/levels.rst does not state
-       it yet
-     - open
+     - The candidates are judged at the mean less 3.9 sample sigmas, and
+       doc/levels.rst, Section 6, gives that bound for every row beside
+       the specification's figure and says what it means. The design
+       procedure of the model module is not written.
+     - trial.py prints both bounds; the drawn x1 meets every row at 3.9
+       sample sigmas (NM_H 0.136 V at ss and -40 °C)
+     - covered for the levels rows
    * - D3
      - medium
      - csl_bias_ref is 69.6 µm wide and cannot sit between tap columns.
@@ -462,6 +466,63 @@ following faults.
        its own ties stand in for csl_tap, and tap columns are left out
        where they would overlap it.
      - signoff routed on the block (doc/block.rst), tests/test_block.py
+     - covered
+
+5.1 Findings of the mismatch trial
+----------------------------------
+
+Running the rows under mismatch and then the candidates of D1 found the
+following faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - M1
+     - high
+     - The x1 of M_L 0.50 µm / 0.50 µm missed nm_h_3sigma with 0.0777 V at
+       ss and -40 °C; the receiving stage's M_L gives most of the spread
+       (ZOLIN mismatch trial).
+     - M_L and M_D resized as in D1.
+     - row nm_h_3sigma; doc/levels.rst, Section 6
+     - covered
+   * - M2
+     - medium
+     - The levels bench took the knee of the headroom from one stage and
+       V_OH from another, so under mismatch the figure mixed two draws.
+     - The third stage reaches its forcing source through a resistor that
+       is open while its own V_OH is read, and the headroom is that
+       stage's knee less that stage's V_OH.
+     - row headroom_3sigma; benches/levels.sp prints voh_head
+     - covered
+   * - M3
+     - high
+     - M_L of two fingers of 0.50 µm / 0.70 µm with M_D 0.50 µm / 1.75 µm
+       met every row under mismatch in the netlist, but raises (W/L)_D by
+       43 %, and the slice current with it to 23.8 µA at tt and -40 °C
+       against the window's 20 µA (first signoff run of the drawn cell).
+     - M_D is drawn 0.30 µm wide, against the top of the NMOS row, which
+       keeps (W/L)_D near its former value at Gv 5.
+     - row bias_current: 6.73 µA to 17.65 µA; trial.py prints the current
+       of every candidate beside the window
+     - covered
+   * - M4
+     - high
+     - The drawn M_L of two fingers of 0.88 µm, as the generator first
+       drew it, joined its gates by a bar at the contact height under the ends of M_P's gates, which raised
+       the wiring capacitance from A to VBP from 0.051 fF to 0.144 fF per
+       slice; the 100 ps input edges of 400 slices then moved the static
+       slices' current by 12.9 % against 12 %.
+     - The bar is drawn at the least GatPoly width low over the row, with
+       a head only around the contact (0.089 fF).
+     - row slice_current_step: 9.9 % at ss and 125 °C; doc/quiet.rst,
+       Section 4
      - covered
 
 6 Findings of the quiet-supply benches

@@ -2,9 +2,9 @@
 .. quiet.rst    supply spike, bias lines and static current datasheet
 .. ----------------------------------------------------------------------------
 
-==========================================
+===========================================
 Supply spike, bias lines and static current
-==========================================
+===========================================
 
 A CSL slice steers a constant current I between M_L and M_D, so its supply
 current does not follow its output the way a static CMOS cell's does. Three
@@ -18,7 +18,7 @@ ss (1.08 V, rppd and wires at wcs), at -40, 27 and 125 °C, with VBP and VBC
 from the extracted ``csl_bias_ref``.
 
 The figures below come from the ``spec`` check of that run in the signoff
-stage of ``.ci/run`` on a fresh clone of commit f05b622, with CI=true and an
+stage of ``.ci/run`` on a fresh clone of commit 4e8cc27, with CI=true and an
 empty HOME, restricted to 2 cores (``doc/ci_time.rst``). The rows and their
 limits are listed first.
 
@@ -29,21 +29,21 @@ The limits are the specification's, held in the locked
 ``signoff/zolin.limits.toml``, and are listed in the following table. Each
 holds at both corners and at the three temperatures.
 
-=====================  ==================================================  ========
-row                    figure                                              limit
-=====================  ==================================================  ========
-spike_rise_rated       spike of an x1 stage, rising output, rated load     ≤ 0.5 I
-spike_fall_rated       the same, falling output                            ≤ 0.5 I
-spike_rise_fo1         the same, rising output, fan-out one                ≤ 0.5 I
-spike_fall_fo1         the same, falling output, fan-out one               ≤ 0.5 I
-vbp_step               VBP step, 400 x1 slices switching one way           ≤ 15 mV
-vbp_settle             time until VBP stays within 7 mV of its final value ≤ 2 ns
-slice_current_step     change of a static slice's current during the event ≤ 12 %
-slice_current_settle   the same, from 2 ns after the event on              ≤ 6 %
-static_csl_inv_x1      input low against input high, of the cell's current ≤ 5 %
-static_csl_buf_x2      the same                                            ≤ 5 %
-static_csl2cmos_x1     the same                                            ≤ 5 %
-=====================  ==================================================  ========
+=====================  ===================================================  ========
+row                    figure                                               limit
+=====================  ===================================================  ========
+spike_rise_rated       spike of an x1 stage, rising output, rated load      ≤ 0.5 I
+spike_fall_rated       the same, falling output                             ≤ 0.5 I
+spike_rise_fo1         the same, rising output, fan-out one                 ≤ 0.5 I
+spike_fall_fo1         the same, falling output, fan-out one                ≤ 0.5 I
+vbp_step               VBP step, 400 x1 slices switching one way            ≤ 15 mV
+vbp_settle             time until VBP stays within 7 mV of its final value  ≤ 2 ns
+slice_current_step     change of a static slice's current during the event  ≤ 12 %
+slice_current_settle   the same, from 2 ns after the event on               ≤ 6 %
+static_csl_inv_x1      input low against input high, of the cell's current  ≤ 5 %
+static_csl_buf_x2      the same                                             ≤ 5 %
+static_csl2cmos_x1     the same                                             ≤ 5 %
+=====================  ===================================================  ========
 
 The rated load of an x1 stage is the input of four x1 stages plus 2 fF of
 wire, and fan-out one is the input of one x1 stage with no wire.
@@ -73,17 +73,20 @@ against the slightly higher static current with the output low.
 ======  =======  ========  ===========  ===========  ===========  ===========
 corner  temp     I         rise, rated  fall, rated  rise, fo1    fall, fo1
 ======  =======  ========  ===========  ===========  ===========  ===========
-tt      -40 °C   17.49 µA  0.108 I      0.159 I      0.154 I      0.224 I
-tt      27 °C    13.76 µA  0.094 I      0.145 I      0.134 I      0.198 I
-tt      125 °C   10.08 µA  0.078 I      0.153 I      0.122 I      0.194 I
-ss      -40 °C   10.09 µA  0.127 I      0.180 I      0.201 I      0.270 I
-ss      27 °C    8.29 µA   0.115 I      0.174 I      0.174 I      0.248 I
-ss      125 °C   6.43 µA   0.093 I      0.152 I      0.139 I      0.206 I
+tt      -40 °C   17.66 µA  0.082 I      0.150 I      0.177 I      0.257 I
+tt      27 °C    14.52 µA  0.070 I      0.113 I      0.148 I      0.209 I
+tt      125 °C   11.07 µA  0.050 I      0.124 I      0.112 I      0.197 I
+ss      -40 °C   9.51 µA   0.091 I      0.208 I      0.200 I      0.369 I
+ss      27 °C    8.25 µA   0.084 I      0.167 I      0.183 I      0.297 I
+ss      125 °C   6.73 µA   0.066 I      0.120 I      0.144 I      0.215 I
 ======  =======  ========  ===========  ===========  ===========  ===========
 
 Every spike is within 0.5 I. The worst is the falling output at fan-out one
-at ss and -40 °C, 0.270 I, where ``study/cascode`` gave 0.272 I with an
-ideal bias. The supply current rises on a falling output and falls on a
+at ss and -40 °C, 0.369 I. Before M_L and M_D were resized for the rows
+under mismatch (``doc/levels.rst``, Section 6) the same figure was 0.270 I,
+and ``study/cascode`` gave 0.272 I with an ideal bias for that stage. The
+resized stage was not taken apart to find which of its changes raised the
+figure. The supply current rises on a falling output and falls on a
 rising one.
 
 The kit's ``sg13g2_inv_1``, from the netlist that ``signoff extract``
@@ -96,17 +99,17 @@ same corner-temperature. These are stretch rows and gate nothing.
 ======  =======  =================  ================  =================  ================
 corner  temp     rise, rated        fall, rated       rise, fo1          fall, fo1
 ======  =======  =================  ================  =================  ================
-tt      -40 °C   208.9 µA, 11.9 I   27.0 µA, 1.5 I    171.3 µA, 9.8 I    34.7 µA, 2.0 I
-tt      27 °C    199.5 µA, 14.5 I   25.6 µA, 1.9 I    162.4 µA, 11.8 I   32.8 µA, 2.4 I
-tt      125 °C   193.7 µA, 19.2 I   24.0 µA, 2.4 I    154.3 µA, 15.3 I   30.3 µA, 3.0 I
-ss      -40 °C   119.3 µA, 11.8 I   22.6 µA, 2.2 I    94.1 µA, 9.3 I     27.9 µA, 2.8 I
-ss      27 °C    114.5 µA, 13.8 I   21.5 µA, 2.6 I    91.5 µA, 11.0 I    26.6 µA, 3.2 I
-ss      125 °C   113.8 µA, 17.7 I   19.6 µA, 3.0 I    91.5 µA, 14.2 I    24.3 µA, 3.8 I
+tt      -40 °C   225.0 µA, 12.7 I   23.9 µA, 1.4 I    199.4 µA, 11.3 I   29.0 µA, 1.6 I
+tt      27 °C    213.4 µA, 14.7 I   22.6 µA, 1.6 I    189.7 µA, 13.1 I   27.5 µA, 1.9 I
+tt      125 °C   209.1 µA, 18.9 I   21.3 µA, 1.9 I    183.3 µA, 16.5 I   25.9 µA, 2.3 I
+ss      -40 °C   128.1 µA, 13.5 I   21.0 µA, 2.2 I    109.5 µA, 11.5 I   23.8 µA, 2.5 I
+ss      27 °C    122.8 µA, 14.9 I   19.8 µA, 2.4 I    106.4 µA, 12.9 I   22.8 µA, 2.8 I
+ss      125 °C   122.5 µA, 18.2 I   18.2 µA, 2.7 I    107.5 µA, 16.0 I   20.6 µA, 3.1 I
 ======  =======  =================  ================  =================  ================
 
-The kit inverter draws its charge from the supply on a rising output, 9 to
+The kit inverter draws its charge from the supply on a rising output, 11 to
 19 times the x1 stage's static current, where the x1 stage moves its
-supply current by at most 0.27 I. On a falling output the kit inverter's
+supply current by at most 0.37 I. On a falling output the kit inverter's
 supply current reverses briefly.
 
 3 Spike against equations (7) and (8)
@@ -122,12 +125,12 @@ have no row, because no CSL stage in a block sees a step.
 ======  =======  ===========  ===========  ===========  ===========
 corner  temp     rise, rated  fall, rated  rise, fo1    fall, fo1
 ======  =======  ===========  ===========  ===========  ===========
-tt      -40 °C   0.155 I      0.371 I      0.282 I      0.608 I
-tt      27 °C    0.156 I      0.435 I      0.282 I      0.705 I
-tt      125 °C   0.161 I      0.524 I      0.282 I      0.833 I
-ss      -40 °C   0.161 I      0.249 I      0.287 I      0.443 I
-ss      27 °C    0.158 I      0.303 I      0.285 I      0.526 I
-ss      125 °C   0.157 I      0.393 I      0.281 I      0.656 I
+tt      -40 °C   0.134 I      0.300 I      0.250 I      0.818 I
+tt      27 °C    0.132 I      0.345 I      0.267 I      0.910 I
+tt      125 °C   0.131 I      0.406 I      0.291 I      1.040 I
+ss      -40 °C   0.136 I      0.302 I      0.279 I      0.735 I
+ss      27 °C    0.137 I      0.251 I      0.272 I      0.694 I
+ss      125 °C   0.133 I      0.297 I      0.282 I      0.813 I
 ======  =======  ===========  ===========  ===========  ===========
 
 ``study/spike`` compares them once with the equations, with a tolerance of
@@ -138,9 +141,11 @@ reports, 0.380 µm² with 0.760 µm off the gates and 2.000 µm of gate edge,
 worked by hand from the JUNCAP2 constants of ``sg13_lv_pmos`` at the
 reverse bias where each edge starts (0.296 fF to 0.419 fF). C_EQ comes from
 a second simulation of the capacitance from Y to ground over the swing.
-The equations give 0.09 to 0.39 of the simulated step figures at all 24
-points, so none lies within the tolerance, and the comparison is listed as
-a miss (design review, Q2).
+On the x1 stage before M_L and M_D were resized (commit 377b50c), the
+equations gave 0.09 to 0.39 of the simulated step figures at all 24
+points, so none lay within the tolerance, and the comparison is listed as
+a miss (design review, Q2). The comparison was not run again on the
+resized stage, whose step figures are those of the table above.
 
 The junction is a small part of what couples Y to the supply side. At tt
 and 27 °C with Y at V_OL the whole coupling is 1.53 fF, of which the
@@ -180,21 +185,35 @@ the rising outputs of the block.
 ======  =======  ===========  ===========  ===========  ===========  ===========
 corner  temp     VBP step     VBC step     settle       i_step       i_settle
 ======  =======  ===========  ===========  ===========  ===========  ===========
-tt      -40 °C   3.79 / 3.40  21.0 / 20.1  0 / 0 ns     6.9 / 3.4 %  3.8 / 3.4 %
-tt      27 °C    4.00 / 3.55  21.1 / 20.2  0 / 0 ns     8.3 / 3.4 %  3.8 / 3.4 %
-tt      125 °C   4.40 / 3.85  21.3 / 20.3  0 / 0 ns     10.2 / 4.1 % 4.0 / 3.5 %
-ss      -40 °C   2.96 / 2.88  18.1 / 17.6  0 / 0 ns     5.3 / 3.8 %  3.9 / 3.8 %
-ss      27 °C    3.12 / 2.97  18.2 / 17.7  0 / 0 ns     5.5 / 4.6 %  3.8 / 3.6 %
-ss      125 °C   3.51 / 3.23  18.5 / 17.9  0 / 0 ns     7.5 / 5.8 %  3.8 / 3.5 %
+tt      -40 °C   3.09 / 2.70  21.7 / 20.6  0 / 0 ns     5.5 / 4.4 %  3.1 / 2.7 %
+tt      27 °C    3.41 / 2.94  21.8 / 20.7  0 / 0 ns     6.7 / 5.3 %  3.2 / 2.8 %
+tt      125 °C   3.89 / 3.30  22.0 / 20.7  0 / 0 ns     8.3 / 6.6 %  3.4 / 2.9 %
+ss      -40 °C   2.23 / 2.17  18.7 / 18.0  0 / 0 ns     4.8 / 7.1 %  3.2 / 3.2 %
+ss      27 °C    2.39 / 2.25  18.8 / 18.1  0 / 0 ns     5.3 / 8.1 %  3.0 / 2.9 %
+ss      125 °C   2.82 / 2.53  19.1 / 18.2  0 / 0 ns     7.1 / 9.9 %  3.1 / 2.7 %
 ======  =======  ===========  ===========  ===========  ===========  ===========
 
 The steps are in mV. Every row is met. The VBP step stays inside the 7 mV
-band, so ``settle_ns`` is 0. With the taps alone the current spike came in
+band, so ``settle_ns`` is 0.
+
+The worst current figure, 9.9 % during the event at ss and 125 °C, comes
+from the input edge itself. The block's 400 inputs ramp in 100 ps, and each
+couples to VBP through the extracted wiring capacitance from A to VBP,
+where the GatPoly of M_L passes under the ends of M_P's gates. The resized
+M_L as the generator first drew it joined its two fingers by a bar at the
+height of the gate contact, which raised that capacitance from 0.051 fF to
+0.144 fF per slice, and the bench then gave 12.9 % against the limit of
+12 %. With the bar drawn at the least GatPoly width low over the NMOS row,
+and only a head around the contact at the contact height, it is 0.089 fF
+and the figure 9.9 %. With the extracted netlist of that drawing and
+VBP held by 1 nF the figure fell to 1.0 %, and with VBC held it stayed at
+11.3 %, so VBP carries it (runs in ``study/mismatch/results.rst``,
+Section 5). With the taps alone the current spike came in
 the first 0.15 ns, while VBP fell fastest, and followed the rate of VBP
 more than its size.
 
-With the taps alone the same bench gives VBP steps of 4.7 mV to 6.9 mV and
-misses both current rows, with 15.5 % during the event at tt and 125 °C and
+On the stage before the resize, with the taps alone, the same bench gave
+VBP steps of 4.7 mV to 6.9 mV and missed both current rows, with 15.5 % during the event at tt and 125 °C and
 6.5 % after 2 ns at ss and -40 °C (``study/vbp/results.rst``, Section 2).
 Holding each line in turn shows that VBP moves the static slice's current,
 while the 33 mV to 40 mV step on VBC moves it by at most 2.1 % directly and
@@ -222,12 +241,12 @@ the smaller. The figures are given in the following table.
 corner  temp     csl_inv_x1                csl_buf_x2                csl2cmos_x1
                  low / high µA, spread     low / high µA, spread     low / high µA, spread
 ======  =======  ========================  ========================  ========================
-tt      -40 °C   17.49 / 17.84, 1.98 %     53.16 / 52.82, 0.66 %     35.33 / 35.68, 0.98 %
-tt      27 °C    13.76 / 14.01, 1.82 %     41.79 / 41.54, 0.60 %     27.78 / 28.03, 0.90 %
-tt      125 °C   10.08 / 10.26, 1.71 %     30.59 / 30.42, 0.57 %     20.41 / 20.58, 0.83 %
-ss      -40 °C   10.09 / 10.30, 2.08 %     30.69 / 30.48, 0.69 %     20.39 / 20.60, 1.03 %
-ss      27 °C    8.29 / 8.44, 1.82 %       25.16 / 25.01, 0.60 %     16.73 / 16.88, 0.90 %
-ss      125 °C   6.43 / 6.54, 1.71 %       19.52 / 19.41, 0.57 %     12.99 / 13.10, 0.84 %
+tt      -40 °C   17.66 / 18.01, 2.01 %     53.68 / 53.32, 0.67 %     35.67 / 36.03, 1.00 %
+tt      27 °C    14.52 / 14.80, 1.92 %     44.13 / 43.85, 0.64 %     29.33 / 29.61, 0.95 %
+tt      125 °C   11.07 / 11.28, 1.87 %     33.64 / 33.43, 0.62 %     22.45 / 22.65, 0.91 %
+ss      -40 °C   9.51 / 9.71, 2.10 %       28.94 / 28.74, 0.69 %     19.23 / 19.43, 1.04 %
+ss      27 °C    8.25 / 8.40, 1.83 %       25.04 / 24.89, 0.61 %     16.64 / 16.79, 0.91 %
+ss      125 °C   6.73 / 6.85, 1.77 %       20.43 / 20.32, 0.59 %     13.60 / 13.72, 0.87 %
 ======  =======  ========================  ========================  ========================
 
 Every spread is within 5 %. An x1 stage draws more with its output low,
@@ -236,7 +255,7 @@ in opposite states, so their differences mostly cancel. ``csl2cmos_x1``
 draws about 2I in either state, because exactly one of its two M_I branches
 conducts, and its spread is that of its x1 input stage over twice the
 current. A word of 32 x1 outputs switching together moves the supply by
-about 8 µA at tt and 27 °C.
+about 9 µA at tt and 27 °C.
 
 6 Not run
 =========
@@ -244,5 +263,5 @@ about 8 µA at tt and 27 °C.
 The fast corner, the restorer's own supply spike, the bias lines with
 mismatch and the start-up of the bias slice on a line that holds the fill
 of the rule were not run. The spike of an x1 stage on a step input is
-printed but has no row, and reaches 0.833 I at fan-out one at tt and
+printed but has no row, and reaches 1.040 I at fan-out one at tt and
 125 °C.

@@ -99,7 +99,7 @@ drc,lvs,pex,lef,abutment,original,rebuilt`` on the layout of commit
 ============  =====  =========  ===========  ==========================================
 cell          sites  width µm   area µm²     contents
 ============  =====  =========  ===========  ==========================================
-csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 0.50 / 0.50, M_D 0.50 / 2.50
+csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 2 µm / 0.13 µm (2 fingers), M_L 1.00 / 0.88 (2 fingers), M_D 0.30 / 1.32
 csl_buf_x2    30     14.40      90.72        an x1 stage into two x1 bodies joined on Metal2, the inner net on Metal2 at the gate contact height
 csl2cmos_x1   33     15.84      99.79        an x1 stage, two M_I branches on x1 current sources, a CMOS inverter (Section 4.6)
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
@@ -267,8 +267,8 @@ close the gaps of a placed row and are not counted.
 ``csl2cmos_x1`` (``zolin/restorer.py``) turns a CSL level into a full-swing
 one, Y = A. Its first 10 sites hold an x1 stage from A to the inner net AN.
 The next 20 sites hold two branches, each an x1 body whose M_D gate is
-joined to the M_L gate by a GatPoly bar over the shared drain, so that
-M_L and M_D together form M_I. The branch on AN conducts while A is low,
+joined to the gates of M_L by a GatPoly bar over the strips between them,
+so that M_L and M_D together form M_I. The branch on AN conducts while A is low,
 and its output is not used. The branch on A conducts while A is high and
 drives the last 3 sites, a static CMOS inverter (PMOS 1 µm / 0.13 µm, NMOS
 0.50 µm / 0.13 µm) whose output Y is strapped on a Metal2 track. A runs on
