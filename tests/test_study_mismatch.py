@@ -331,3 +331,13 @@ def test_ring_at_another_point_fails():
                                             result={"ring_stage_ps": 600.0})}
     with pytest.raises(TrialError, match="ring figures"):
         trial.others(runs)
+
+
+def test_strip_widths_are_the_generators():
+    # trial.py runs under the system python3 without gdstk, so it holds its
+    # own copy of the strip widths; they must stay those that the generator
+    # draws
+    from zolin import devices
+    assert trial.END_STRIP == pytest.approx(devices.END_STRIP)
+    assert trial.SHARED_STRIP == pytest.approx(devices.SHARED_STRIP)
+    assert trial.STEPPED_STRIP == pytest.approx(devices.STEPPED_STRIP)

@@ -51,7 +51,9 @@ FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+]?[0-9.]+(?:[eE][-+]?[0-9]
 FAILED = re.compile(r"^Error|failed!|no such vector|[Tt]imestep too small|"
                     r"checkvalid", re.M)
 
-# Diffusion strips of a folded row, as zolin/devices.py draws them (um)
+# Diffusion strips of a folded row, as zolin/devices.py draws them (um);
+# a copy, because this script runs without gdstk, which zolin needs, and
+# tests/test_study_mismatch.py holds it equal to the generator's
 END_STRIP = 0.34
 SHARED_STRIP = 0.38
 STEPPED_STRIP = 0.41      # before a narrower M_D
