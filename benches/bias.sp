@@ -5,6 +5,7 @@ bias: csl_bias_ref levels, start-up and VBP step response
 
 .param slices    = 400
 .param taps      = {floor(slices / 5)}
+.param fills     = {slices > 1 ? floor((10 * slices + 23) / 24) : 0}
 .param polarity  = 0
 .param charge    = 0.14p
 .param ramp_from = {vdd}
@@ -37,6 +38,16 @@ vtapc vbc ctap 0
 xtap  vdd 0 ptap ctap csl_tap
 ftapp vbp 0 vtapp {taps - 1}
 ftapc vbc 0 vtapc {taps - 1}
+
+* ------------------------------------------------------------------------------
+* Fill of the decoupling rule, one csl_fill_8 for every 24 sites of slices
+* ------------------------------------------------------------------------------
+* A line of one slice holds none, as it holds no tap.
+vfillp vbp pfill 0
+vfillc vbc cfill 0
+xfill  vdd 0 pfill cfill csl_fill_8
+ffillp vbp 0 vfillp {fills - 1}
+ffillc vbc 0 vfillc {fills - 1}
 
 * ------------------------------------------------------------------------------
 * Slice 5 mV below the bias slice

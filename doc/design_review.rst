@@ -366,13 +366,14 @@ summarised after it.
        to 5 µs after power-up when VBP starts at 0 V, and 0.9 µs to 1.4 µs
        when it starts at VDD, against 1 µs. The amplifier pushes VBP with
        its tail of I/2, 3 µA to 6 µA.
-     - The bias rows judge start-up on a line of one slice (bias_start) and
-       of 400 slices and 80 taps (bias_start_block). A schematic variant
-       with four times the amplifier current settles in 0.78 µs to 2.06 µs
-       (study/bias/results.rst, Section 6), which still misses, so the row
-       is listed as missed.
-     - row bias_start_block, pending
-     - open
+     - The tail and the VBC sink are set from V_REF, the amplifier runs at
+       twice its former current, the VBC sink carries 3I, and three pull
+       devices that are off in operation bring VBP and VBC in from either
+       rail (doc/bias.rst, Sections 1 and 2).
+     - row bias_start_block: at most 0.498 µs at ss and 125 °C on the
+       extracted cells with the rule's fill (doc/bias.rst, Section 4); the
+       paused ramps and mismatch starts of Section 5
+     - covered
    * - B2
      - medium
      - With VBP decoupling of 4 µm / 2 µm, one slice's own charge
@@ -574,9 +575,11 @@ extracted cells.
      - The decoupling rule adds about 10 pF to the 35 pF of VBP on a line of
        400 slices, which slows the start-up that bias_start_block already
        misses.
-     - The bias bench's line does not hold the fill yet.
-     - row bias_start_block, listed in signoff/pending
-     - open
+     - The bias bench's 400-slice line holds one csl_fill_8 for every 24
+       slice sites (167 fills) beside the 80 taps. The fill also doubles
+       the VBC line to about 12 pF, which set the VBC sink at 3I.
+     - row bias_start_block on that line (doc/bias.rst, Section 4)
+     - covered
 
 7 Findings of the routed block
 ==============================

@@ -163,8 +163,9 @@ def test_bias_far_from_the_next_tap_fails():
 
 
 def test_bias_wider_than_the_row_fails():
+    room = block.row_sites(SITES) - 2 * SITES[block.TAP]
     with pytest.raises(BlockError, match="do not fit"):
-        block.fixed_cells(dict(SITES, csl_bias_ref=199))
+        block.fixed_cells(dict(SITES, csl_bias_ref=room + 1))
 
 
 def test_floorplan_places_every_fixed_cell_on_the_site_grid():
@@ -256,12 +257,13 @@ def test_segment_starting_with_a_star_fails():
         block.wire_length("+ ROUTED Metal2 ( * 0 ) ( 100 * )")
 
 
-def fake_def(masters, routes="+ ROUTED Metal2 ( 0 0 ) ( 10000 * )", rows=10, end=True):
+def fake_def(masters, routes="+ ROUTED Metal2 ( 0 0 ) ( 10000 * )", rows=block.ROWS, end=True):
     components = [f"    - c{n} {cell} + PLACED ( 0 0 ) N ;"
                   for n, cell in enumerate(cell for cell, count in masters.items() for _ in range(count))]
     lines = ["VERSION 5.8 ;", "DESIGN zolin_block ;", "UNITS DISTANCE MICRONS 1000 ;",
              "DIEAREA ( 0 0 ) ( 114240 75600 ) ;"]
-    lines += [f"ROW ROW_{n} zolin_site 4800 {6300 * (n + 1)} N DO 218 BY 1 STEP 480 0 ;" for n in range(rows)]
+    width = block.row_sites(SITES)
+    lines += [f"ROW ROW_{n} zolin_site 4800 {6300 * (n + 1)} N DO {width} BY 1 STEP 480 0 ;" for n in range(rows)]
     lines += [f"COMPONENTS {len(components)} ;", *components, "END COMPONENTS",
               "NETS 1 ;", f"    - n ( c0 Y ) {routes} ;", "END NETS"]
     lines += ["END DESIGN"] if end else []

@@ -46,7 +46,7 @@ def test_garbled_table_fails(tmp_path):
     ("wl = 0.5", "wl = true"),
     ("wl = 0.5", "wl = 0.0"),
     ("wl = 0.5", "wl = -0.5"),
-    ("pair_fingers   = 4", "pair_fingers   = 4.0"),
+    ("pair_fingers     = 8", "pair_fingers     = 8.0"),
     ("l_fingers = 2 ", "l_fingers = 2.0 "),
     ("wd = 0.3 ", "wd = 0.0 "),
     ("divider_strips = 25", "divider_strips = 25.5"),

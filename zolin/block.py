@@ -17,8 +17,8 @@ TAP = "csl_tap"
 FILLS = ("csl_fill_8", "csl_fill_4", "csl_fill_2", "csl_fill_1")
 
 # Floorplan in sites and rows
-ROWS = 10
-INTERVALS = 4
+ROWS = 8
+INTERVALS = 7
 TAP_PITCH = 52
 MARGIN_SITES = 10
 MARGIN_ROWS = 1

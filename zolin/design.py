@@ -12,12 +12,24 @@ SECTIONS = {
     "stage":     ("gv", "wl", "ll", "l_fingers", "wd", "wp", "lp", "wc",
                   "lc"),
     "bias":      ("pair_finger", "ref_finger", "pair_fingers", "pair_length",
-                  "mirror_width", "mirror_length", "copy_width",
-                  "copy_length", "row_length", "diode_width", "diode_length",
-                  "pull_up_width", "pull_up_length", "kick_length",
-                  "sense_length", "vbc_cap_length", "vbp_cap_length"),
+                  "mirror_width", "mirror_length", "row_length",
+                  "tail_fingers", "nc_fingers", "sink_fingers",
+                  "reference_length", "copy_width", "copy_length",
+                  "diode_width", "diode_length", "diode_fingers",
+                  "vbc_cap_length", "vbp_cap_length"),
+    "start_up":  ("comparator_length", "mirror_width", "sense_width",
+                  "sense_length", "up_ref_length", "vbc_sense_width",
+                  "vbc_sense_length",
+                  "vbc_ref_length", "limiter_width", "limiter_length",
+                  "up_limit_length", "switch_length", "down_switch_width",
+                  "down_buffer_width", "up_switch_width", "weak_width", "weak_length",
+                  "down_cap_width", "down_cap_length", "up_cap_length",
+                  "up_cap_fingers", "pull_length", "down_pull_fingers",
+                  "up_pull_width"),
 }
-COUNTS = ("divider_strips", "pair_fingers", "l_fingers")
+COUNTS = ("divider_strips", "pair_fingers", "l_fingers", "tail_fingers",
+          "nc_fingers", "sink_fingers", "diode_fingers", "up_cap_fingers",
+          "down_pull_fingers")
 
 
 class DesignError(ValueError):
@@ -68,3 +80,4 @@ VALUES = load()
 REFERENCE = VALUES["reference"]
 STAGE = VALUES["stage"]
 BIAS = VALUES["bias"]
+START_UP = VALUES["start_up"]

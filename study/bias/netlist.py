@@ -13,7 +13,7 @@ NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 
 # ------------------------------------------------------------------------------
-# Chosen design
+# Former design, before the start-up change
 # ------------------------------------------------------------------------------
 # Widths and lengths in um, widths over all fingers
 
@@ -86,7 +86,7 @@ def chain(prefix, first, nodes, last, length, start=1):
             for index in range(len(ends) - 1)]
 
 
-def chosen():
+def former():
     above = [f"nt{index}" for index in range(1, STRIPS_ABOVE)]
     below = [f"nb{index}" for index in range(1, STRIPS_BELOW)]
     devices = chain("xr", "vdd", above, "vref", STRIP_LENGTH)
@@ -133,7 +133,7 @@ def replace(devices, name, size):
 
 
 def rppd_tail():
-    devices = without(chosen(), {"xmsp", "xmsn", "xmsk"})
+    devices = without(former(), {"xmsp", "xmsn", "xmsk"})
     for name, size in (("xmn1", PAIR_R), ("xmn2", PAIR_R), ("xmp1", MIRROR_R),
                        ("xmp2", MIRROR_R)):
         devices = replace(devices, name, size)
@@ -149,17 +149,203 @@ def rppd_tail():
 
 
 def no_start_up():
-    return without(chosen(), {"xmsp", "xmsn", "xmsk"})
+    return without(former(), {"xmsp", "xmsn", "xmsk"})
 
 
 def boost():
-    """Chosen with four times the amplifier current; NC carries I."""
-    devices = chosen()
+    """Former with four times the amplifier current; NC carries I."""
+    devices = former()
     for name, size in (("xmpc", COPY_BOOST), ("xmnc", COPY_DIODE_BOOST),
                        ("xmt", TAIL_BOOST), ("xmp1", MIRROR_BOOST),
                        ("xmp2", MIRROR_BOOST)):
         devices = replace(devices, name, size)
     return devices
+
+
+# ------------------------------------------------------------------------------
+# Start-up candidates and the chosen design
+# ------------------------------------------------------------------------------
+# Every candidate takes the tail and the VBC sink from V_REF (MNR into
+# MPR, copied by MPC into NC) and drops MSP, MSN and MSK. The trial's pull
+# devices use 0.15 um wide devices; the drawn ones are 0.3 um or wider.
+
+#                  w      l     ng
+REFERENCE_N   = (0.5,   10.0, 1)
+REFERENCE_P   = (2.0,   1.0,  1)
+COPY_QR       = (4.0,   1.0,  2)
+
+
+def reference_core(devices):
+    devices = without(devices, {"xmsp", "xmsn", "xmsk", "xmpc"})
+    return devices + [
+        mos("xmnr", "qr",   "vref", "vss",  "vss", NMOS, REFERENCE_N),
+        mos("xmpr", "qr",   "qr",   "vdd",  "vdd", PMOS, REFERENCE_P),
+        mos("xmpc", "nc",   "qr",   "vdd",  "vdd", PMOS, COPY_QR),
+    ]
+
+
+def trial_pulls():
+    """The trial's three pull devices and their slow inverters (B-min)."""
+    return [
+        mos("xmds", "dns", "vbp", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmdr", "dns", "nc",  "vss", "vss", NMOS, (0.5, 2.0, 1)),
+        mos("xmdp", "dng", "dns", "vdd", "vdd", PMOS, (0.15, 4.0, 1)),
+        mos("xmdn", "dng", "dns", "vss", "vss", NMOS, (0.5, 0.13, 1)),
+        mos("xmdc", "vdd", "dng", "vdd", "vdd", PMOS, (3.0, 3.0, 1)),
+        mos("xmdk", "vbp", "dng", "vss", "vss", NMOS, (0.5, 0.4, 1)),
+        mos("xmus", "ups", "vbp", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmur", "ups", "nc",  "vss", "vss", NMOS, (0.71, 1.0, 1)),
+        mos("xmup", "upg", "ups", "vdd", "vdd", PMOS, (1.0, 0.13, 1)),
+        mos("xmun", "upg", "ups", "vss", "vss", NMOS, (0.15, 8.0, 1)),
+        mos("xmuc", "vss", "upg", "vss", "vss", NMOS, (4.0, 4.0, 1)),
+        mos("xmuk", "vbp", "upg", "vdd", "vdd", PMOS, (2.5, 0.5, 1)),
+        mos("xmvs", "vcs", "vbc", "vdd", "vdd", PMOS, (0.15, 0.26, 1)),
+        mos("xmvr", "vcs", "nc",  "vss", "vss", NMOS, (0.5, 1.5, 1)),
+        mos("xmvp", "vcg", "vcs", "vdd", "vdd", PMOS, (0.5, 0.13, 1)),
+        mos("xmvn", "vcg", "vcs", "vss", "vss", NMOS, (0.15, 1.0, 1)),
+        mos("xmvk", "vbc", "vcg", "vss", "vss", NMOS, (0.5, 0.5, 1)),
+    ]
+
+
+def doubled_tail(devices):
+    for name, size in (("xmn1", (3.64, 1.0, 8)), ("xmn2", (4.0, 1.0, 8)),
+                       ("xmp1", (4.0, 1.0, 2)), ("xmp2", (4.0, 1.0, 2)),
+                       ("xmt", (4.0, 1.0, 8)), ("xmcp", (8.0, 8.0, 2))):
+        devices = replace(devices, name, size)
+    return devices
+
+
+def vbc_generator(devices, times):
+    devices = replace(devices, "xmnv", (4.0 * times, 1.0, 8 * times))
+    return replace(devices, "xmpv", (0.3 * times, 0.26, times))
+
+
+def b_min():
+    return reference_core(former()) + trial_pulls()
+
+
+def b_robust():
+    return doubled_tail(b_min())
+
+
+def b_robust_vbc2():
+    return vbc_generator(b_robust(), 2)
+
+
+def reviewed():
+    """B-robust with the VBC sink at 3I and drawable pull devices; the
+    slow inverters are current-starved by a limiter on QR or NC. The
+    design review found its VBP pull-up on in operation (row F1)."""
+    devices = without(vbc_generator(b_robust(), 3),
+                      {name for name, *_ in trial_pulls()})
+    return devices + [
+        mos("xmds", "dns", "vbp", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmdr", "dns", "nc",  "vss", "vss", NMOS, (0.5, 2.0, 1)),
+        mos("xmdl", "dnl", "qr",  "vdd", "vdd", PMOS, (0.3, 1.0, 1)),
+        mos("xmdp", "dng", "dns", "dnl", "vdd", PMOS, (0.3, 0.5, 1)),
+        mos("xmdn", "dng", "dns", "vss", "vss", NMOS, (0.5, 0.5, 1)),
+        mos("xmdc", "vdd", "dng", "vdd", "vdd", PMOS, (3.0, 3.0, 1)),
+        mos("xmdk", "vbp", "dng", "vss", "vss", NMOS, (1.5, 0.5, 3)),
+        mos("xmus", "ups", "vbp", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmur", "ups", "nc",  "vss", "vss", NMOS, (0.5, 0.7, 1)),
+        mos("xmup", "upg", "ups", "vdd", "vdd", PMOS, (1.0, 0.5, 1)),
+        mos("xmun", "upg", "ups", "upl", "vss", NMOS, (0.5, 0.5, 1)),
+        mos("xmul", "upl", "nc",  "vss", "vss", NMOS, (0.5, 4.0, 1)),
+        mos("xmuc", "vss", "upg", "vss", "vss", NMOS, (2.0, 4.0, 4)),
+        mos("xmuk", "vbp", "upg", "vdd", "vdd", PMOS, (2.5, 0.5, 1)),
+        mos("xmvs", "vcs", "vbc", "vdd", "vdd", PMOS, (0.3, 0.52, 1)),
+        mos("xmvr", "vcs", "nc",  "vss", "vss", NMOS, (0.5, 1.5, 1)),
+        mos("xmvp", "vcg", "vcs", "vdd", "vdd", PMOS, (0.5, 0.5, 1)),
+        mos("xmvn", "vcg", "vcs", "vss", "vss", NMOS, (0.3, 2.0, 1)),
+        mos("xmvk", "vbc", "vcg", "vss", "vss", NMOS, (0.5, 0.5, 1)),
+    ]
+
+
+def reviewed_robust_trips():
+    """Reviewed with its sense devices sized for trips at about 1.5 I and
+    0.5 I, which mismatch no longer brings near I."""
+    devices = replace(reviewed(), "xmur", (1.0, 1.05, 2))
+    return replace(devices, "xmdr", (0.5, 2.8, 1))
+
+
+def chosen():
+    """Reviewed with comparators of RO against the divider taps 17/25 and
+    19/25 VDD in place of its current sense, and a coarse current sense of
+    about 2 I beside the pull-up's comparator, which acts while RO cannot
+    (VBC still coupled high after a fast ramp)."""
+    devices = without(reviewed(), {"xmds", "xmdr", "xmdp", "xmdn", "xmus",
+                                   "xmur", "xmup", "xmun"})
+    return devices + [
+        mos("xmda", "dns", "ro",  "dnt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmdb", "dnm", "nb1", "dnt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmdt", "dnt", "nc",  "vss", "vss", NMOS, (0.5, 1.0, 1)),
+        mos("xmdm", "dnm", "dnm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmdo", "dns", "dnm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmdi", "dny", "dns", "vdd", "vdd", PMOS, (1.0, 0.5, 1)),
+        mos("xmdj", "dny", "dns", "vss", "vss", NMOS, (0.3, 2.0, 1)),
+        mos("xmdp", "dng", "dny", "dnl", "vdd", PMOS, (0.3, 0.5, 1)),
+        mos("xmdn", "dng", "dny", "vss", "vss", NMOS, (0.5, 0.5, 1)),
+        mos("xmua", "upm", "ro",  "upt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmub", "ups", "nt6", "upt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmut", "upt", "nc",  "vss", "vss", NMOS, (0.5, 1.0, 1)),
+        mos("xmum", "upm", "upm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmuo", "ups", "upm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmus", "upc", "vbp", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
+        mos("xmur", "upc", "nc",  "vss", "vss", NMOS, (1.0, 0.84, 2)),
+        mos("xmup", "upq", "ups", "vdd", "vdd", PMOS, (1.0, 0.5, 1)),
+        mos("xmuq", "upg", "upc", "upq", "vdd", PMOS, (1.0, 0.5, 1)),
+        mos("xmun", "upg", "ups", "upl", "vss", NMOS, (0.5, 0.5, 1)),
+        mos("xmug", "upg", "upc", "upl", "vss", NMOS, (0.5, 0.5, 1)),
+    ]
+
+
+def chosen_vbc2():
+    return vbc_generator(chosen(), 2)
+
+
+def chosen_single_tail():
+    devices = chosen()
+    for name, size in (("xmn1", PAIR_RO), ("xmn2", PAIR_REF),
+                       ("xmp1", MIRROR), ("xmp2", MIRROR), ("xmt", TAIL),
+                       ("xmcp", CAP_VBP)):
+        devices = replace(devices, name, size)
+    return devices
+
+
+def weak_inverters():
+    """Reviewed with the trial's slow inverters, their 0.15 um devices
+    drawn 0.3 um wide at the same W/L, and no limiters."""
+    devices = without(reviewed(), {"xmdl", "xmdp", "xmun", "xmul", "xmuc",
+                                 "xmdn", "xmup", "xmvp"})
+    return devices + [
+        mos("xmdp", "dng", "dns", "vdd", "vdd", PMOS, (0.3, 8.0, 1)),
+        mos("xmdn", "dng", "dns", "vss", "vss", NMOS, (0.5, 0.13, 1)),
+        mos("xmup", "upg", "ups", "vdd", "vdd", PMOS, (1.0, 0.13, 1)),
+        mos("xmun", "upg", "ups", "vss", "vss", NMOS, (0.3, 16.0, 1)),
+        mos("xmuc", "vss", "upg", "vss", "vss", NMOS, (4.0, 4.0, 8)),
+        mos("xmvp", "vcg", "vcs", "vdd", "vdd", PMOS, (0.5, 0.13, 1)),
+    ]
+
+
+def reviewed_small_cap():
+    devices = replace(reviewed(), "xmuc", (1.0, 4.0, 2))
+    return replace(devices, "xmul", (0.5, 8.0, 1))
+
+
+def reviewed_large_cap():
+    devices = replace(reviewed(), "xmuc", (4.0, 4.0, 8))
+    return replace(devices, "xmul", (0.5, 2.0, 1))
+
+
+VARIANTS = {"chosen": chosen, "former": former, "rppd_tail": rppd_tail,
+            "no_start_up": no_start_up, "boost": boost, "b_min": b_min,
+            "b_robust": b_robust, "b_robust_vbc2": b_robust_vbc2,
+            "chosen_vbc2": chosen_vbc2,
+            "chosen_single_tail": chosen_single_tail,
+            "reviewed": reviewed, "weak_inverters": weak_inverters,
+            "reviewed_small_cap": reviewed_small_cap,
+            "reviewed_large_cap": reviewed_large_cap,
+            "reviewed_robust_trips": reviewed_robust_trips}
 
 
 # ------------------------------------------------------------------------------
@@ -238,13 +424,11 @@ def check():
 # ------------------------------------------------------------------------------
 
 def main():
-    variants = {"chosen": chosen, "rppd_tail": rppd_tail,
-                "no_start_up": no_start_up, "boost": boost}
-    if len(sys.argv) != 2 or sys.argv[1] not in variants:
-        sys.exit("usage: netlist.py " + "|".join(variants))
+    if len(sys.argv) != 2 or sys.argv[1] not in VARIANTS:
+        sys.exit("usage: netlist.py " + "|".join(VARIANTS))
     check()
     variant = sys.argv[1]
-    sys.stdout.write(write(variant, variants[variant]()))
+    sys.stdout.write(write(variant, VARIANTS[variant]()))
 
 
 if __name__ == "__main__":

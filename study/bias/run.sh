@@ -7,8 +7,8 @@ cd "$(dirname "$0")"
 
 variant=${1:-}
 deck=${2:-}
-usage() { echo "usage: run.sh chosen|rppd_tail|no_start_up|boost op|start|start400|over" >&2; exit 2; }
-case "$variant" in chosen|rppd_tail|no_start_up|boost) ;; *) usage ;; esac
+usage() { echo "usage: run.sh former|rppd_tail|no_start_up|boost op|start|start400|over" >&2; exit 2; }
+case "$variant" in former|rppd_tail|no_start_up|boost) ;; *) usage ;; esac
 case "$deck"    in op|start|start400|over) ;;            *) usage ;; esac
 
 corners="tt_27 tt_m40 tt_125 ss_m40 ss_27 ss_125"
