@@ -91,6 +91,6 @@ MVN VCG VCS VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1
 MVK VBC VCG VSS VSS sg13_lv_nmos w=0.5u l=0.5u ng=1
 
 * decoupling
-MCP VDD VBP VDD VDD sg13_lv_pmos w=8u l=8u ng=2
+MCP VDD VBP VDD VDD sg13_lv_pmos w=12u l=8u ng=3
 MCC VDD VBC VDD VDD sg13_lv_pmos w=3.48u l=2u ng=1
 .ENDS

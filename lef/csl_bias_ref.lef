@@ -43,6 +43,8 @@ MACRO csl_bias_ref
         RECT 28.765 1.67 28.965 6.18 ;
         RECT 63.595 1.58 63.795 6.18 ;
         RECT 65.975 1.58 66.175 6.18 ;
+        RECT 66.485 1.67 66.685 6.18 ;
+        RECT 74.865 1.67 75.065 6.18 ;
     END
   END VDD
   PIN VSS
@@ -219,6 +221,7 @@ MACRO csl_bias_ref
       RECT 68.8 0.4 69.01 0.69 ;
       RECT 68.805 0.445 69.005 0.86 ;
       RECT 70.185 0.12 70.385 0.65 ;
+      RECT 70.62 5.565 70.93 5.875 ;
       RECT 71.56 0.4 71.77 0.69 ;
       RECT 71.565 0.445 71.765 0.86 ;
       RECT 72.945 0.12 73.145 0.65 ;
@@ -437,6 +440,7 @@ MACRO csl_bias_ref
       RECT 64.79 5.105 64.98 5.295 ;
       RECT 66.05 0.45 66.24 0.64 ;
       RECT 68.81 0.45 69 0.64 ;
+      RECT 70.68 5.625 70.87 5.815 ;
       RECT 71.57 0.45 71.76 0.64 ;
       RECT 74.33 0.45 74.52 0.64 ;
       RECT 77.09 0.45 77.28 0.64 ;

@@ -116,7 +116,7 @@ BAND = t.PMOS_TOP - t.PMOS_BOTTOM
     ("MVP", bias.FINGER, S["switch_length"], 1),
     ("MVN", S["weak_width"], S["weak_length"], 1),
     ("MVK", bias.FINGER, S["pull_length"], 1),
-    ("MCP", 2 * BAND, bias.VBP_CAP_LENGTH, 2),
+    ("MCP", 3 * BAND, bias.VBP_CAP_LENGTH, 3),
     ("MCC", 3.48, bias.VBC_CAP_LENGTH, 1),
 ])
 def test_design_values_match_the_schematic(name, width, length, fingers):

@@ -915,9 +915,10 @@ def csl_bias_ref(name="csl_bias_ref"):
     links, divider_right = divider(drawing, divider_left)
     mpv_left = snap_up(divider_right + 2 * R("Sal.c"))
     mcc_left = snap(vbc_diode(drawing, mpv_left) + SPACE)
-    mcc_right = decoupling(drawing, (cap_left, cap2_left), mcc_left)
-    if ref.p_left - mcc_right < SPACE - 1e-9:
-        raise ValueError("Act.b: MCC too close to MPC")
+    cap3_left = snap(mcc_left + 2 * END_STRIP + VBC_CAP_LENGTH + SPACE)
+    if ref.p_left - (cap3_left + cap_width) < SPACE - 1e-9:
+        raise ValueError("Act.b: the last MCP finger is too close to MPC")
+    decoupling(drawing, (cap_left, cap2_left, cap3_left), mcc_left)
     _track(drawing, VREF_Y, amp.vref_riser, ref.vref_riser)
 
     # start-up detectors, with a tie after each and at the end

@@ -272,9 +272,11 @@ def chosen():
     """Reviewed with comparators of RO against the divider taps 17/25 and
     19/25 VDD in place of its current sense, and a coarse current sense of
     about 2 I beside the pull-up's comparator, which acts while RO cannot
-    (VBC still coupled high after a fast ramp)."""
+    (VBC still coupled high after a fast ramp). A third MCP finger keeps
+    the loop's margin with the comparators' load on RO."""
     devices = without(reviewed(), {"xmds", "xmdr", "xmdp", "xmdn", "xmus",
                                    "xmur", "xmup", "xmun"})
+    devices = replace(devices, "xmcp", (12.0, 8.0, 3))
     return devices + [
         mos("xmda", "dns", "ro",  "dnt", "vss", NMOS, (1.0, 1.0, 2)),
         mos("xmdb", "dnm", "nb1", "dnt", "vss", NMOS, (1.0, 1.0, 2)),
