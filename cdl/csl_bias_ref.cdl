@@ -54,7 +54,7 @@ MPV VBC VBC VDD VDD sg13_lv_pmos w=0.9u l=0.26u ng=3
 
 * start-up, VBP pull-down while RO is below 17/25 VDD (tap NB1)
 MDA DNS RO DNT VSS sg13_lv_nmos w=1u l=1u ng=2
-MDB DNM NB1 DNT VSS sg13_lv_nmos w=1u l=1u ng=2
+MDB DNM NB1 DNT VSS sg13_lv_nmos w=1u l=1.5u ng=2
 MDT DNT NC VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 MDM DNM DNM VDD VDD sg13_lv_pmos w=1u l=1u ng=1
 MDO DNS DNM VDD VDD sg13_lv_pmos w=1u l=1u ng=1
@@ -68,7 +68,7 @@ MDK VBP DNG VSS VSS sg13_lv_nmos w=1.5u l=0.5u ng=3
 
 * start-up, VBP pull-up while RO is above 19/25 VDD (tap NT6), or while
 * the line current is above about twice its operating value
-MUA UPM RO UPT VSS sg13_lv_nmos w=1u l=1u ng=2
+MUA UPM RO UPT VSS sg13_lv_nmos w=1u l=1.5u ng=2
 MUB UPS NT6 UPT VSS sg13_lv_nmos w=1u l=1u ng=2
 MUT UPT NC VSS VSS sg13_lv_nmos w=0.5u l=1u ng=1
 MUM UPM UPM VDD VDD sg13_lv_pmos w=1u l=1u ng=1

@@ -13,7 +13,8 @@ plan added the cases S1 to S4, which were checked by short ngspice runs in
 findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
 a run can. The review of the bias slice added B1 to B5, the review of the
 mismatch rows and the start-up change D1 to D3, the mismatch trial M1 to
-M4, the quiet-supply benches Q1 to Q3, and the routed block P1 and P2. A row marked open
+M4, the quiet-supply benches Q1 to Q3, the routed block P1 and P2, and the
+review of the bias slice's start-up circuit F1 and F2. A row marked open
 is not covered yet, and its item stands in ``signoff/pending`` where a row
 of the specification or a part of the plan covers it.
 
@@ -634,3 +635,68 @@ transfer curve never reaches −1, and NM_H, taken at the steepest point, is
 The md_diode_open patch leaves the replica's diode in place, because a
 replica with the same fault would hold the faulty stage at V_REF and hide
 it.
+
+9 Findings of the start-up review
+=================================
+
+The start-up circuit of ``csl_bias_ref`` (doc/bias.rst) changes the plan's
+bias, so one fresh reviewer received the requirements, the plan and the
+proposed schematic, which is the variant ``reviewed`` of
+``study/bias/netlist.py``, and worked cases with ngspice on the kit's
+models at tt, ss and ff from -40 °C to 125 °C. Its decks are not kept in
+the repository. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - F1
+     - high
+     - The VBP pull-up's detector, a copy of the slice current in MUS
+       against a copy of NC in MUR, trips at 1.11 I to 1.21 I instead of
+       the intended 1.4 I. In 30 mismatch samples MUK conducts at the
+       operating point in 4 at ss and -40 °C, 2 at ss and 27 °C and 1 each
+       at tt and -40 °C and 27 °C. At ss and -40 °C, seed 25, VBP runs a
+       7 mV limit cycle of 174 ns period, the replica sits 17 mV to 35 mV
+       below V_REF, and the bench's block start reads 1.21 µs. The
+       pull-down trips at 0.45 I to 0.77 I.
+     - Both VBP detectors compare the replica output RO with a divider tap
+       on a matched NMOS pair, 19/25 VDD for the pull-up and 17/25 VDD for
+       the pull-down, so the trip no longer rests on the ratio of two small
+       current copies. Copies sized for trips of 1.5 I and 0.5 I kept clear
+       of I under mismatch, but the start then took 1.33 µs (variant
+       ``reviewed_robust_trips``). A coarse copy of about 2 I stays beside
+       the pull-up's comparator for the start after a fast ramp, while VBC
+       is still coupled high and RO cannot rise (doc/bias.rst, Section 2).
+     - ``study/start/run.sh cases``, trips of the extracted cells on 30
+       samples at six corner-temperatures (doc/bias.rst, Section 5.3)
+     - covered
+   * - F2
+     - low
+     - At ss and -40 °C, with VDD paused between 0.42 VDD and 0.70 VDD, VBP
+       cycles by 22 mV to 45 mV. It cycles by 21 mV with both VBP pull
+       devices disabled, so the loop itself, not the change, does it at
+       that low supply.
+     - Not fixed. The loop is not specified below the corner supply, and
+       every paused ramp settles after the ramp completes.
+     - paused ramps of doc/bias.rst, Section 5.1
+     - noted
+
+The reviewer also ran, and found no fault in: the bench's rows at tt, ss
+and ff from -40 °C to 125 °C (block start at most 0.491 µs); the VBC
+pull-down, which never fired on a block switching one way; the leakage of
+the pull devices at 125 °C, at most 39 nA (MDK at ff), against the
+current-starved inverters; the mismatch starts at tt and -40 °C (at most
+0.363 µs) and at ss and 125 °C (at most 0.877 µs); paused ramps at every
+detector's toggle supply and at 0.6 VDD and 0.8 VDD (at most 0.75 µs, and
+0.90 µs over 30 samples at ss and 125 °C); supply dips to 0.5 VDD, 0.7 VDD
+and 0.85 VDD for 2 µs (at most 0.75 µs, 0.865 µs over 30 samples at ss and
+125 °C); and the headroom of the levels bench, 103 mV to 125 mV. These
+cases were run on the reviewed design, before F1 was fixed.
+

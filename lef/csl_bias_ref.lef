@@ -7,7 +7,7 @@ MACRO csl_bias_ref
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN csl_bias_ref 0 0 ;
-  SIZE 158.88 BY 6.3 ;
+  SIZE 160.8 BY 6.3 ;
   SYMMETRY X Y ;
   SITE zolin_site ;
   PIN VBC
@@ -16,7 +16,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 5.05 158.88 5.35 ;
+        RECT 0 5.05 160.8 5.35 ;
     END
   END VBC
   PIN VBP
@@ -25,7 +25,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal2 ;
-        RECT 0 5.57 158.88 5.87 ;
+        RECT 0 5.57 160.8 5.87 ;
     END
   END VBP
   PIN VDD
@@ -34,7 +34,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 6.08 158.88 6.52 ;
+        RECT 0 6.08 160.8 6.52 ;
         RECT 0.155 1.67 0.355 6.18 ;
         RECT 2.915 2.03 3.115 6.18 ;
         RECT 4.955 1.67 5.155 6.18 ;
@@ -53,7 +53,7 @@ MACRO csl_bias_ref
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 158.88 0.22 ;
+        RECT 0 -0.22 160.8 0.22 ;
         RECT 0.155 0.12 0.355 0.65 ;
         RECT 2.675 0.12 2.875 0.65 ;
     END
@@ -255,144 +255,144 @@ MACRO csl_bias_ref
       RECT 95.865 0.445 96.065 0.86 ;
       RECT 96.37 0.4 96.58 0.69 ;
       RECT 96.375 0.445 96.575 0.86 ;
-      RECT 96.375 1.53 96.575 6.18 ;
-      RECT 97.01 0.835 97.32 1.145 ;
-      RECT 97.06 0.845 97.27 1.135 ;
-      RECT 97.7 2.565 98.01 2.875 ;
-      RECT 97.755 0.445 97.955 0.705 ;
-      RECT 97.755 0.655 97.955 1.58 ;
-      RECT 97.755 1.53 97.955 2.47 ;
-      RECT 97.755 1.53 97.955 2.72 ;
-      RECT 99.13 0.4 99.34 0.69 ;
-      RECT 99.135 0.445 99.335 0.86 ;
-      RECT 99.64 0.4 99.85 0.69 ;
-      RECT 99.645 0.445 99.845 0.86 ;
-      RECT 99.645 1.53 99.845 6.18 ;
-      RECT 100.28 0.835 100.59 1.145 ;
-      RECT 100.33 0.845 100.54 1.135 ;
-      RECT 101.02 1.055 105.06 1.265 ;
-      RECT 101.025 0.445 101.225 0.705 ;
-      RECT 101.025 0.655 101.225 1.58 ;
-      RECT 101.025 1.53 101.225 2.47 ;
-      RECT 102.4 0.4 102.61 0.69 ;
-      RECT 102.405 0.445 102.605 0.86 ;
-      RECT 102.915 0.12 103.115 0.75 ;
-      RECT 104.415 1.53 104.615 6.18 ;
-      RECT 104.8 0.975 105.11 1.285 ;
-      RECT 105.29 1.055 107.83 1.265 ;
-      RECT 105.295 0.49 105.495 0.75 ;
-      RECT 105.295 0.7 105.495 1.58 ;
-      RECT 105.295 1.53 105.495 2.47 ;
-      RECT 105.805 1.52 106.005 6.18 ;
-      RECT 106.44 1.865 106.75 2.175 ;
-      RECT 106.49 1.915 106.7 3.105 ;
-      RECT 106.49 2.855 106.7 3.145 ;
-      RECT 107.185 0.12 107.385 0.65 ;
-      RECT 107.57 0.975 107.88 1.285 ;
-      RECT 108.06 4.575 108.27 4.865 ;
-      RECT 108.065 0.445 108.265 0.705 ;
-      RECT 108.065 0.655 108.265 1.57 ;
-      RECT 108.065 1.52 108.265 4.72 ;
-      RECT 108.575 1.68 108.775 6.18 ;
-      RECT 108.945 0.12 109.145 0.65 ;
-      RECT 109.82 0.4 110.03 0.69 ;
-      RECT 109.825 0.445 110.025 0.86 ;
-      RECT 110.21 0.835 110.52 1.145 ;
-      RECT 110.21 4.565 110.52 4.875 ;
-      RECT 110.26 0.885 110.47 4.825 ;
-      RECT 110.26 4.575 110.47 4.865 ;
-      RECT 110.705 0.12 110.905 0.65 ;
-      RECT 111.58 0.4 111.79 0.69 ;
-      RECT 111.585 0.445 111.785 0.86 ;
-      RECT 111.955 1.68 112.155 6.18 ;
-      RECT 112.605 0 113.205 0.47 ;
-      RECT 113.525 0.12 113.725 0.65 ;
-      RECT 114.16 0.835 114.47 1.145 ;
-      RECT 114.21 0.845 114.42 1.135 ;
-      RECT 114.9 0.4 115.11 0.69 ;
-      RECT 114.905 0.445 115.105 0.86 ;
-      RECT 115.41 0.4 115.62 0.69 ;
-      RECT 115.415 0.445 115.615 0.86 ;
-      RECT 115.415 1.53 115.615 6.18 ;
-      RECT 116.05 0.835 116.36 1.145 ;
-      RECT 116.1 0.845 116.31 1.135 ;
-      RECT 116.74 2.565 117.05 2.875 ;
-      RECT 116.795 0.445 116.995 0.705 ;
-      RECT 116.795 0.655 116.995 1.58 ;
-      RECT 116.795 1.53 116.995 2.47 ;
-      RECT 116.795 1.53 116.995 2.72 ;
-      RECT 118.17 0.4 118.38 0.69 ;
-      RECT 118.175 0.445 118.375 0.86 ;
-      RECT 118.68 0.4 118.89 0.69 ;
-      RECT 118.685 0.445 118.885 0.86 ;
-      RECT 118.685 1.53 118.885 6.18 ;
-      RECT 119.32 0.835 119.63 1.145 ;
-      RECT 119.37 0.845 119.58 1.135 ;
-      RECT 120.06 1.055 122.6 1.265 ;
-      RECT 120.065 0.445 120.265 0.705 ;
-      RECT 120.065 0.655 120.265 1.58 ;
-      RECT 120.065 1.53 120.265 2.47 ;
-      RECT 121.44 0.4 121.65 0.69 ;
-      RECT 121.445 0.445 121.645 0.86 ;
-      RECT 121.95 0.4 122.16 0.69 ;
-      RECT 121.955 0.445 122.155 0.86 ;
-      RECT 121.955 1.53 122.155 6.18 ;
-      RECT 122.34 0.975 122.65 1.285 ;
-      RECT 122.83 0.845 123.04 1.135 ;
-      RECT 122.835 0.445 123.035 0.99 ;
-      RECT 123.22 0.975 123.53 1.285 ;
-      RECT 123.27 1.055 125.81 1.265 ;
-      RECT 123.71 0.4 123.92 0.69 ;
-      RECT 123.71 4.455 123.92 4.745 ;
-      RECT 123.715 0.445 123.915 0.86 ;
-      RECT 123.715 1.53 123.915 4.6 ;
-      RECT 124.225 1.53 124.425 6.18 ;
-      RECT 124.385 0.12 124.585 0.65 ;
-      RECT 124.86 5.565 125.17 5.875 ;
-      RECT 125.605 0.445 125.805 0.705 ;
-      RECT 125.605 0.655 125.805 1.58 ;
-      RECT 125.605 1.53 125.805 2.47 ;
-      RECT 126.825 0.12 127.025 0.65 ;
-      RECT 127.33 0.845 127.54 1.135 ;
-      RECT 127.335 0.445 127.535 0.99 ;
-      RECT 129.47 0.835 129.78 1.145 ;
-      RECT 129.52 0.845 129.73 1.135 ;
-      RECT 131.715 0.12 131.915 0.65 ;
-      RECT 132.225 0.12 132.425 0.65 ;
-      RECT 132.225 1.6 132.425 6.18 ;
-      RECT 132.61 0.835 132.92 1.145 ;
-      RECT 132.61 4.065 132.92 4.375 ;
-      RECT 132.66 0.885 132.87 4.325 ;
-      RECT 132.66 4.115 132.87 4.705 ;
-      RECT 132.66 4.455 132.87 4.745 ;
-      RECT 133.1 5.575 133.31 5.865 ;
-      RECT 133.105 1.6 133.305 5.72 ;
-      RECT 136.605 0.12 136.805 0.65 ;
-      RECT 140.985 0.12 141.185 0.65 ;
-      RECT 145.365 0.12 145.565 0.65 ;
-      RECT 149.745 0.12 149.945 0.65 ;
-      RECT 150.265 0 150.865 0.47 ;
-      RECT 151.185 0.12 151.385 0.65 ;
-      RECT 151.82 0.835 152.13 1.145 ;
-      RECT 151.87 0.845 152.08 1.135 ;
-      RECT 152.165 1.52 152.365 6.18 ;
-      RECT 152.56 5.045 152.87 5.355 ;
-      RECT 153.06 1.025 155.72 1.235 ;
-      RECT 153.065 0.445 153.265 0.705 ;
-      RECT 153.065 0.655 153.265 1.57 ;
-      RECT 153.065 1.52 153.265 1.78 ;
-      RECT 153.575 0.12 153.775 0.75 ;
-      RECT 155.075 1.62 155.275 6.18 ;
-      RECT 155.46 0.975 155.77 1.285 ;
-      RECT 155.95 1.025 157.11 1.235 ;
-      RECT 155.955 0.49 156.155 0.75 ;
-      RECT 155.955 0.7 156.155 1.67 ;
-      RECT 155.955 1.62 156.155 1.88 ;
-      RECT 156.465 0.12 156.665 0.65 ;
-      RECT 156.85 0.975 157.16 1.285 ;
-      RECT 157.34 5.055 157.55 5.345 ;
-      RECT 157.345 0.445 157.545 5.2 ;
-      RECT 157.865 0 158.465 0.47 ;
+      RECT 96.875 1.53 97.075 6.18 ;
+      RECT 97.26 0.835 97.57 1.145 ;
+      RECT 97.31 0.845 97.52 1.135 ;
+      RECT 98.2 2.565 98.51 2.875 ;
+      RECT 98.255 0.445 98.455 0.705 ;
+      RECT 98.255 0.655 98.455 1.58 ;
+      RECT 98.255 1.53 98.455 2.47 ;
+      RECT 98.255 1.53 98.455 2.72 ;
+      RECT 100.13 0.4 100.34 0.69 ;
+      RECT 100.135 0.445 100.335 0.86 ;
+      RECT 100.64 0.4 100.85 0.69 ;
+      RECT 100.645 0.445 100.845 0.86 ;
+      RECT 100.645 1.53 100.845 6.18 ;
+      RECT 101.28 0.835 101.59 1.145 ;
+      RECT 101.33 0.845 101.54 1.135 ;
+      RECT 102.02 1.055 106.06 1.265 ;
+      RECT 102.025 0.445 102.225 0.705 ;
+      RECT 102.025 0.655 102.225 1.58 ;
+      RECT 102.025 1.53 102.225 2.47 ;
+      RECT 103.4 0.4 103.61 0.69 ;
+      RECT 103.405 0.445 103.605 0.86 ;
+      RECT 103.915 0.12 104.115 0.75 ;
+      RECT 105.415 1.53 105.615 6.18 ;
+      RECT 105.8 0.975 106.11 1.285 ;
+      RECT 106.29 1.055 108.83 1.265 ;
+      RECT 106.295 0.49 106.495 0.75 ;
+      RECT 106.295 0.7 106.495 1.58 ;
+      RECT 106.295 1.53 106.495 2.47 ;
+      RECT 106.805 1.52 107.005 6.18 ;
+      RECT 107.44 1.865 107.75 2.175 ;
+      RECT 107.49 1.915 107.7 3.105 ;
+      RECT 107.49 2.855 107.7 3.145 ;
+      RECT 108.185 0.12 108.385 0.65 ;
+      RECT 108.57 0.975 108.88 1.285 ;
+      RECT 109.06 4.575 109.27 4.865 ;
+      RECT 109.065 0.445 109.265 0.705 ;
+      RECT 109.065 0.655 109.265 1.57 ;
+      RECT 109.065 1.52 109.265 4.72 ;
+      RECT 109.575 1.68 109.775 6.18 ;
+      RECT 109.945 0.12 110.145 0.65 ;
+      RECT 110.82 0.4 111.03 0.69 ;
+      RECT 110.825 0.445 111.025 0.86 ;
+      RECT 111.21 0.835 111.52 1.145 ;
+      RECT 111.21 4.565 111.52 4.875 ;
+      RECT 111.26 0.885 111.47 4.825 ;
+      RECT 111.26 4.575 111.47 4.865 ;
+      RECT 111.705 0.12 111.905 0.65 ;
+      RECT 112.58 0.4 112.79 0.69 ;
+      RECT 112.585 0.445 112.785 0.86 ;
+      RECT 112.955 1.68 113.155 6.18 ;
+      RECT 113.605 0 114.205 0.47 ;
+      RECT 114.525 0.12 114.725 0.65 ;
+      RECT 115.16 0.835 115.47 1.145 ;
+      RECT 115.21 0.845 115.42 1.135 ;
+      RECT 115.9 0.4 116.11 0.69 ;
+      RECT 115.905 0.445 116.105 0.86 ;
+      RECT 116.41 0.4 116.62 0.69 ;
+      RECT 116.415 0.445 116.615 0.86 ;
+      RECT 116.915 1.53 117.115 6.18 ;
+      RECT 117.3 0.835 117.61 1.145 ;
+      RECT 117.35 0.845 117.56 1.135 ;
+      RECT 118.24 2.565 118.55 2.875 ;
+      RECT 118.295 0.445 118.495 0.705 ;
+      RECT 118.295 0.655 118.495 1.58 ;
+      RECT 118.295 1.53 118.495 2.47 ;
+      RECT 118.295 1.53 118.495 2.72 ;
+      RECT 120.17 0.4 120.38 0.69 ;
+      RECT 120.175 0.445 120.375 0.86 ;
+      RECT 120.68 0.4 120.89 0.69 ;
+      RECT 120.685 0.445 120.885 0.86 ;
+      RECT 120.685 1.53 120.885 6.18 ;
+      RECT 121.32 0.835 121.63 1.145 ;
+      RECT 121.37 0.845 121.58 1.135 ;
+      RECT 122.06 1.055 124.6 1.265 ;
+      RECT 122.065 0.445 122.265 0.705 ;
+      RECT 122.065 0.655 122.265 1.58 ;
+      RECT 122.065 1.53 122.265 2.47 ;
+      RECT 123.44 0.4 123.65 0.69 ;
+      RECT 123.445 0.445 123.645 0.86 ;
+      RECT 123.95 0.4 124.16 0.69 ;
+      RECT 123.955 0.445 124.155 0.86 ;
+      RECT 123.955 1.53 124.155 6.18 ;
+      RECT 124.34 0.975 124.65 1.285 ;
+      RECT 124.83 0.845 125.04 1.135 ;
+      RECT 124.835 0.445 125.035 0.99 ;
+      RECT 125.22 0.975 125.53 1.285 ;
+      RECT 125.27 1.055 127.81 1.265 ;
+      RECT 125.71 0.4 125.92 0.69 ;
+      RECT 125.71 4.455 125.92 4.745 ;
+      RECT 125.715 0.445 125.915 0.86 ;
+      RECT 125.715 1.53 125.915 4.6 ;
+      RECT 126.225 1.53 126.425 6.18 ;
+      RECT 126.385 0.12 126.585 0.65 ;
+      RECT 126.86 5.565 127.17 5.875 ;
+      RECT 127.605 0.445 127.805 0.705 ;
+      RECT 127.605 0.655 127.805 1.58 ;
+      RECT 127.605 1.53 127.805 2.47 ;
+      RECT 128.825 0.12 129.025 0.65 ;
+      RECT 129.33 0.845 129.54 1.135 ;
+      RECT 129.335 0.445 129.535 0.99 ;
+      RECT 131.47 0.835 131.78 1.145 ;
+      RECT 131.52 0.845 131.73 1.135 ;
+      RECT 133.715 0.12 133.915 0.65 ;
+      RECT 134.225 0.12 134.425 0.65 ;
+      RECT 134.225 1.6 134.425 6.18 ;
+      RECT 134.61 0.835 134.92 1.145 ;
+      RECT 134.61 4.065 134.92 4.375 ;
+      RECT 134.66 0.885 134.87 4.325 ;
+      RECT 134.66 4.115 134.87 4.705 ;
+      RECT 134.66 4.455 134.87 4.745 ;
+      RECT 135.1 5.575 135.31 5.865 ;
+      RECT 135.105 1.6 135.305 5.72 ;
+      RECT 138.605 0.12 138.805 0.65 ;
+      RECT 142.985 0.12 143.185 0.65 ;
+      RECT 147.365 0.12 147.565 0.65 ;
+      RECT 151.745 0.12 151.945 0.65 ;
+      RECT 152.265 0 152.865 0.47 ;
+      RECT 153.185 0.12 153.385 0.65 ;
+      RECT 153.82 0.835 154.13 1.145 ;
+      RECT 153.87 0.845 154.08 1.135 ;
+      RECT 154.165 1.52 154.365 6.18 ;
+      RECT 154.56 5.045 154.87 5.355 ;
+      RECT 155.06 1.025 157.72 1.235 ;
+      RECT 155.065 0.445 155.265 0.705 ;
+      RECT 155.065 0.655 155.265 1.57 ;
+      RECT 155.065 1.52 155.265 1.78 ;
+      RECT 155.575 0.12 155.775 0.75 ;
+      RECT 157.075 1.62 157.275 6.18 ;
+      RECT 157.46 0.975 157.77 1.285 ;
+      RECT 157.95 1.025 159.11 1.235 ;
+      RECT 157.955 0.49 158.155 0.75 ;
+      RECT 157.955 0.7 158.155 1.67 ;
+      RECT 157.955 1.62 158.155 1.88 ;
+      RECT 158.465 0.12 158.665 0.65 ;
+      RECT 158.85 0.975 159.16 1.285 ;
+      RECT 159.34 5.055 159.55 5.345 ;
+      RECT 159.345 0.445 159.545 5.2 ;
+      RECT 159.865 0 160.465 0.47 ;
     LAYER Via1 ;
       RECT 1.54 5.625 1.73 5.815 ;
       RECT 3.94 0.895 4.13 1.085 ;
@@ -451,41 +451,41 @@ MACRO csl_bias_ref
       RECT 95.18 0.895 95.37 1.085 ;
       RECT 95.87 0.45 96.06 0.64 ;
       RECT 96.38 0.45 96.57 0.64 ;
-      RECT 97.07 0.895 97.26 1.085 ;
-      RECT 99.14 0.45 99.33 0.64 ;
-      RECT 99.65 0.45 99.84 0.64 ;
-      RECT 100.34 0.895 100.53 1.085 ;
-      RECT 102.41 0.45 102.6 0.64 ;
-      RECT 106.5 2.905 106.69 3.095 ;
-      RECT 108.07 4.625 108.26 4.815 ;
-      RECT 109.83 0.45 110.02 0.64 ;
-      RECT 110.27 4.625 110.46 4.815 ;
-      RECT 111.59 0.45 111.78 0.64 ;
-      RECT 114.22 0.895 114.41 1.085 ;
-      RECT 114.91 0.45 115.1 0.64 ;
-      RECT 115.42 0.45 115.61 0.64 ;
-      RECT 116.11 0.895 116.3 1.085 ;
-      RECT 118.18 0.45 118.37 0.64 ;
-      RECT 118.69 0.45 118.88 0.64 ;
-      RECT 119.38 0.895 119.57 1.085 ;
-      RECT 121.45 0.45 121.64 0.64 ;
-      RECT 121.96 0.45 122.15 0.64 ;
-      RECT 122.84 0.895 123.03 1.085 ;
-      RECT 123.72 0.45 123.91 0.64 ;
-      RECT 123.72 4.505 123.91 4.695 ;
-      RECT 124.92 5.625 125.11 5.815 ;
-      RECT 127.34 0.895 127.53 1.085 ;
-      RECT 129.53 0.895 129.72 1.085 ;
-      RECT 132.67 4.505 132.86 4.695 ;
-      RECT 133.11 5.625 133.3 5.815 ;
-      RECT 151.88 0.895 152.07 1.085 ;
-      RECT 152.62 5.105 152.81 5.295 ;
-      RECT 157.35 5.105 157.54 5.295 ;
+      RECT 97.32 0.895 97.51 1.085 ;
+      RECT 100.14 0.45 100.33 0.64 ;
+      RECT 100.65 0.45 100.84 0.64 ;
+      RECT 101.34 0.895 101.53 1.085 ;
+      RECT 103.41 0.45 103.6 0.64 ;
+      RECT 107.5 2.905 107.69 3.095 ;
+      RECT 109.07 4.625 109.26 4.815 ;
+      RECT 110.83 0.45 111.02 0.64 ;
+      RECT 111.27 4.625 111.46 4.815 ;
+      RECT 112.59 0.45 112.78 0.64 ;
+      RECT 115.22 0.895 115.41 1.085 ;
+      RECT 115.91 0.45 116.1 0.64 ;
+      RECT 116.42 0.45 116.61 0.64 ;
+      RECT 117.36 0.895 117.55 1.085 ;
+      RECT 120.18 0.45 120.37 0.64 ;
+      RECT 120.69 0.45 120.88 0.64 ;
+      RECT 121.38 0.895 121.57 1.085 ;
+      RECT 123.45 0.45 123.64 0.64 ;
+      RECT 123.96 0.45 124.15 0.64 ;
+      RECT 124.84 0.895 125.03 1.085 ;
+      RECT 125.72 0.45 125.91 0.64 ;
+      RECT 125.72 4.505 125.91 4.695 ;
+      RECT 126.92 5.625 127.11 5.815 ;
+      RECT 129.34 0.895 129.53 1.085 ;
+      RECT 131.53 0.895 131.72 1.085 ;
+      RECT 134.67 4.505 134.86 4.695 ;
+      RECT 135.11 5.625 135.3 5.815 ;
+      RECT 153.88 0.895 154.07 1.085 ;
+      RECT 154.62 5.105 154.81 5.295 ;
+      RECT 159.35 5.105 159.54 5.295 ;
     LAYER Metal2 ;
       RECT 3.89 0.89 4.18 1.09 ;
       RECT 3.89 0.89 6.5 1.09 ;
       RECT 3.89 1.45 4.18 1.65 ;
-      RECT 3.89 1.45 116.9 1.65 ;
+      RECT 3.89 1.45 118.15 1.65 ;
       RECT 5.52 0.445 5.81 0.645 ;
       RECT 5.52 0.445 39.5 0.645 ;
       RECT 6.21 0.89 6.5 1.09 ;
@@ -519,13 +519,13 @@ MACRO csl_bias_ref
       RECT 36.45 0.445 36.74 0.645 ;
       RECT 39.21 0.445 39.5 0.645 ;
       RECT 41.64 1.9 41.93 2.1 ;
-      RECT 41.64 1.9 120.17 2.1 ;
+      RECT 41.64 1.9 122.17 2.1 ;
       RECT 41.64 3.4 41.93 3.6 ;
-      RECT 41.64 3.4 97.86 3.6 ;
+      RECT 41.64 3.4 98.11 3.6 ;
       RECT 44 0.89 44.29 1.09 ;
       RECT 44 0.89 44.84 1.09 ;
       RECT 44 3.9 44.29 4.1 ;
-      RECT 44 3.9 152.67 4.1 ;
+      RECT 44 3.9 154.67 4.1 ;
       RECT 44.55 0.89 44.84 1.09 ;
       RECT 48 0.445 48.29 0.645 ;
       RECT 48 0.445 80.09 0.645 ;
@@ -548,71 +548,71 @@ MACRO csl_bias_ref
       RECT 84.36 2.4 84.65 2.6 ;
       RECT 89.73 3.9 90.02 4.1 ;
       RECT 93 2.9 93.29 3.1 ;
-      RECT 93 2.9 106.74 3.1 ;
+      RECT 93 2.9 107.74 3.1 ;
       RECT 95.13 0.89 95.42 1.09 ;
       RECT 95.13 0.89 95.97 1.09 ;
       RECT 95.68 0.89 95.97 1.09 ;
       RECT 95.68 3.9 95.97 4.1 ;
       RECT 95.82 0.445 96.11 0.645 ;
-      RECT 95.82 0.445 102.65 0.645 ;
+      RECT 95.82 0.445 103.65 0.645 ;
       RECT 96.33 0.445 96.62 0.645 ;
-      RECT 97.02 0.89 97.31 1.09 ;
-      RECT 97.02 0.89 97.86 1.09 ;
-      RECT 97.57 0.89 97.86 1.09 ;
-      RECT 97.57 3.4 97.86 3.6 ;
-      RECT 99.09 0.445 99.38 0.645 ;
-      RECT 99.6 0.445 99.89 0.645 ;
-      RECT 100.29 0.89 100.58 1.09 ;
-      RECT 100.29 0.89 101.13 1.09 ;
-      RECT 100.84 0.89 101.13 1.09 ;
-      RECT 100.84 1.45 101.13 1.65 ;
-      RECT 102.36 0.445 102.65 0.645 ;
-      RECT 106.45 2.9 106.74 3.1 ;
-      RECT 108.02 4.62 108.31 4.82 ;
-      RECT 108.02 4.62 110.51 4.82 ;
-      RECT 109.78 0.445 110.07 0.645 ;
-      RECT 109.78 0.445 112.38 0.645 ;
-      RECT 110.22 4.62 110.51 4.82 ;
-      RECT 111.54 0.445 111.83 0.645 ;
-      RECT 112.09 0.445 112.38 0.645 ;
-      RECT 112.09 5.62 112.38 5.82 ;
-      RECT 114.17 0.89 114.46 1.09 ;
-      RECT 114.17 0.89 115.01 1.09 ;
-      RECT 114.72 0.89 115.01 1.09 ;
-      RECT 114.72 3.9 115.01 4.1 ;
-      RECT 114.86 0.445 115.15 0.645 ;
-      RECT 114.86 0.445 121.69 0.645 ;
-      RECT 115.37 0.445 115.66 0.645 ;
-      RECT 116.06 0.89 116.35 1.09 ;
-      RECT 116.06 0.89 116.9 1.09 ;
-      RECT 116.61 0.89 116.9 1.09 ;
-      RECT 116.61 1.45 116.9 1.65 ;
-      RECT 118.13 0.445 118.42 0.645 ;
-      RECT 118.64 0.445 118.93 0.645 ;
-      RECT 119.33 0.89 119.62 1.09 ;
-      RECT 119.33 0.89 120.17 1.09 ;
-      RECT 119.88 0.89 120.17 1.09 ;
-      RECT 119.88 1.9 120.17 2.1 ;
-      RECT 121.4 0.445 121.69 0.645 ;
-      RECT 121.91 0.445 122.2 0.645 ;
-      RECT 121.91 0.445 124.51 0.645 ;
-      RECT 122.79 0.89 123.08 1.09 ;
-      RECT 122.79 0.89 127.58 1.09 ;
-      RECT 123.67 0.445 123.96 0.645 ;
-      RECT 123.67 4.5 123.96 4.7 ;
-      RECT 123.67 4.5 132.91 4.7 ;
-      RECT 124.22 0.445 124.51 0.645 ;
-      RECT 124.22 4.5 124.51 4.7 ;
-      RECT 127.29 0.89 127.58 1.09 ;
-      RECT 129.48 0.89 129.77 1.09 ;
-      RECT 129.48 0.89 130.32 1.09 ;
-      RECT 130.03 0.89 130.32 1.09 ;
-      RECT 130.03 3.9 130.32 4.1 ;
-      RECT 132.62 4.5 132.91 4.7 ;
-      RECT 151.83 0.89 152.12 1.09 ;
-      RECT 151.83 0.89 152.67 1.09 ;
-      RECT 152.38 0.89 152.67 1.09 ;
-      RECT 152.38 3.9 152.67 4.1 ;
+      RECT 97.27 0.89 97.56 1.09 ;
+      RECT 97.27 0.89 98.11 1.09 ;
+      RECT 97.82 0.89 98.11 1.09 ;
+      RECT 97.82 3.4 98.11 3.6 ;
+      RECT 100.09 0.445 100.38 0.645 ;
+      RECT 100.6 0.445 100.89 0.645 ;
+      RECT 101.29 0.89 101.58 1.09 ;
+      RECT 101.29 0.89 102.13 1.09 ;
+      RECT 101.84 0.89 102.13 1.09 ;
+      RECT 101.84 1.45 102.13 1.65 ;
+      RECT 103.36 0.445 103.65 0.645 ;
+      RECT 107.45 2.9 107.74 3.1 ;
+      RECT 109.02 4.62 109.31 4.82 ;
+      RECT 109.02 4.62 111.51 4.82 ;
+      RECT 110.78 0.445 111.07 0.645 ;
+      RECT 110.78 0.445 113.38 0.645 ;
+      RECT 111.22 4.62 111.51 4.82 ;
+      RECT 112.54 0.445 112.83 0.645 ;
+      RECT 113.09 0.445 113.38 0.645 ;
+      RECT 113.09 5.62 113.38 5.82 ;
+      RECT 115.17 0.89 115.46 1.09 ;
+      RECT 115.17 0.89 116.01 1.09 ;
+      RECT 115.72 0.89 116.01 1.09 ;
+      RECT 115.72 3.9 116.01 4.1 ;
+      RECT 115.86 0.445 116.15 0.645 ;
+      RECT 115.86 0.445 123.69 0.645 ;
+      RECT 116.37 0.445 116.66 0.645 ;
+      RECT 117.31 0.89 117.6 1.09 ;
+      RECT 117.31 0.89 118.15 1.09 ;
+      RECT 117.86 0.89 118.15 1.09 ;
+      RECT 117.86 1.45 118.15 1.65 ;
+      RECT 120.13 0.445 120.42 0.645 ;
+      RECT 120.64 0.445 120.93 0.645 ;
+      RECT 121.33 0.89 121.62 1.09 ;
+      RECT 121.33 0.89 122.17 1.09 ;
+      RECT 121.88 0.89 122.17 1.09 ;
+      RECT 121.88 1.9 122.17 2.1 ;
+      RECT 123.4 0.445 123.69 0.645 ;
+      RECT 123.91 0.445 124.2 0.645 ;
+      RECT 123.91 0.445 126.51 0.645 ;
+      RECT 124.79 0.89 125.08 1.09 ;
+      RECT 124.79 0.89 129.58 1.09 ;
+      RECT 125.67 0.445 125.96 0.645 ;
+      RECT 125.67 4.5 125.96 4.7 ;
+      RECT 125.67 4.5 134.91 4.7 ;
+      RECT 126.22 0.445 126.51 0.645 ;
+      RECT 126.22 4.5 126.51 4.7 ;
+      RECT 129.29 0.89 129.58 1.09 ;
+      RECT 131.48 0.89 131.77 1.09 ;
+      RECT 131.48 0.89 132.32 1.09 ;
+      RECT 132.03 0.89 132.32 1.09 ;
+      RECT 132.03 3.9 132.32 4.1 ;
+      RECT 134.62 4.5 134.91 4.7 ;
+      RECT 153.83 0.89 154.12 1.09 ;
+      RECT 153.83 0.89 154.67 1.09 ;
+      RECT 154.38 0.89 154.67 1.09 ;
+      RECT 154.38 3.9 154.67 4.1 ;
     LAYER Via2 ;
       RECT 28.02 0.895 28.21 1.085 ;
       RECT 28.02 2.405 28.21 2.595 ;
@@ -624,24 +624,24 @@ MACRO csl_bias_ref
       RECT 84.41 2.405 84.6 2.595 ;
       RECT 95.73 0.895 95.92 1.085 ;
       RECT 95.73 3.905 95.92 4.095 ;
-      RECT 97.62 0.895 97.81 1.085 ;
-      RECT 97.62 3.405 97.81 3.595 ;
-      RECT 100.89 0.895 101.08 1.085 ;
-      RECT 100.89 1.455 101.08 1.645 ;
-      RECT 112.14 0.45 112.33 0.64 ;
-      RECT 112.14 5.625 112.33 5.815 ;
-      RECT 114.77 0.895 114.96 1.085 ;
-      RECT 114.77 3.905 114.96 4.095 ;
-      RECT 116.66 0.895 116.85 1.085 ;
-      RECT 116.66 1.455 116.85 1.645 ;
-      RECT 119.93 0.895 120.12 1.085 ;
-      RECT 119.93 1.905 120.12 2.095 ;
-      RECT 124.27 0.45 124.46 0.64 ;
-      RECT 124.27 4.505 124.46 4.695 ;
-      RECT 130.08 0.895 130.27 1.085 ;
-      RECT 130.08 3.905 130.27 4.095 ;
-      RECT 152.43 0.895 152.62 1.085 ;
-      RECT 152.43 3.905 152.62 4.095 ;
+      RECT 97.87 0.895 98.06 1.085 ;
+      RECT 97.87 3.405 98.06 3.595 ;
+      RECT 101.89 0.895 102.08 1.085 ;
+      RECT 101.89 1.455 102.08 1.645 ;
+      RECT 113.14 0.45 113.33 0.64 ;
+      RECT 113.14 5.625 113.33 5.815 ;
+      RECT 115.77 0.895 115.96 1.085 ;
+      RECT 115.77 3.905 115.96 4.095 ;
+      RECT 117.91 0.895 118.1 1.085 ;
+      RECT 117.91 1.455 118.1 1.645 ;
+      RECT 121.93 0.895 122.12 1.085 ;
+      RECT 121.93 1.905 122.12 2.095 ;
+      RECT 126.27 0.45 126.46 0.64 ;
+      RECT 126.27 4.505 126.46 4.695 ;
+      RECT 132.08 0.895 132.27 1.085 ;
+      RECT 132.08 3.905 132.27 4.095 ;
+      RECT 154.43 0.895 154.62 1.085 ;
+      RECT 154.43 3.905 154.62 4.095 ;
     LAYER Metal3 ;
       RECT 28.015 0.845 28.215 1.135 ;
       RECT 28.015 0.845 28.215 2.645 ;
@@ -658,33 +658,33 @@ MACRO csl_bias_ref
       RECT 95.725 0.845 95.925 1.135 ;
       RECT 95.725 0.845 95.925 4.145 ;
       RECT 95.725 3.855 95.925 4.145 ;
-      RECT 97.615 0.845 97.815 1.135 ;
-      RECT 97.615 0.845 97.815 3.645 ;
-      RECT 97.615 3.355 97.815 3.645 ;
-      RECT 100.885 0.845 101.085 1.135 ;
-      RECT 100.885 0.845 101.085 1.695 ;
-      RECT 100.885 1.405 101.085 1.695 ;
-      RECT 112.135 0.4 112.335 0.69 ;
-      RECT 112.135 0.4 112.335 5.865 ;
-      RECT 112.135 5.575 112.335 5.865 ;
-      RECT 114.765 0.845 114.965 1.135 ;
-      RECT 114.765 0.845 114.965 4.145 ;
-      RECT 114.765 3.855 114.965 4.145 ;
-      RECT 116.655 0.845 116.855 1.135 ;
-      RECT 116.655 0.845 116.855 1.695 ;
-      RECT 116.655 1.405 116.855 1.695 ;
-      RECT 119.925 0.845 120.125 1.135 ;
-      RECT 119.925 0.845 120.125 2.145 ;
-      RECT 119.925 1.855 120.125 2.145 ;
-      RECT 124.265 0.4 124.465 0.69 ;
-      RECT 124.265 0.4 124.465 4.745 ;
-      RECT 124.265 4.455 124.465 4.745 ;
-      RECT 130.075 0.845 130.275 1.135 ;
-      RECT 130.075 0.845 130.275 4.145 ;
-      RECT 130.075 3.855 130.275 4.145 ;
-      RECT 152.425 0.845 152.625 1.135 ;
-      RECT 152.425 0.845 152.625 4.145 ;
-      RECT 152.425 3.855 152.625 4.145 ;
+      RECT 97.865 0.845 98.065 1.135 ;
+      RECT 97.865 0.845 98.065 3.645 ;
+      RECT 97.865 3.355 98.065 3.645 ;
+      RECT 101.885 0.845 102.085 1.135 ;
+      RECT 101.885 0.845 102.085 1.695 ;
+      RECT 101.885 1.405 102.085 1.695 ;
+      RECT 113.135 0.4 113.335 0.69 ;
+      RECT 113.135 0.4 113.335 5.865 ;
+      RECT 113.135 5.575 113.335 5.865 ;
+      RECT 115.765 0.845 115.965 1.135 ;
+      RECT 115.765 0.845 115.965 4.145 ;
+      RECT 115.765 3.855 115.965 4.145 ;
+      RECT 117.905 0.845 118.105 1.135 ;
+      RECT 117.905 0.845 118.105 1.695 ;
+      RECT 117.905 1.405 118.105 1.695 ;
+      RECT 121.925 0.845 122.125 1.135 ;
+      RECT 121.925 0.845 122.125 2.145 ;
+      RECT 121.925 1.855 122.125 2.145 ;
+      RECT 126.265 0.4 126.465 0.69 ;
+      RECT 126.265 0.4 126.465 4.745 ;
+      RECT 126.265 4.455 126.465 4.745 ;
+      RECT 132.075 0.845 132.275 1.135 ;
+      RECT 132.075 0.845 132.275 4.145 ;
+      RECT 132.075 3.855 132.275 4.145 ;
+      RECT 154.425 0.845 154.625 1.135 ;
+      RECT 154.425 0.845 154.625 4.145 ;
+      RECT 154.425 3.855 154.625 4.145 ;
   END
 END csl_bias_ref
 

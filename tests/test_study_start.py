@@ -318,3 +318,13 @@ def test_operating_point_needs_every_figure():
     assert cases.read_operating(text)["ro_error"] == 0.006
     with pytest.raises(CaseError, match="lacks"):
         cases.read_operating(text.replace("vbp_up = 1.2", ""))
+
+
+def test_trip_bounds_take_the_sample_sigma():
+    mean, sigma, low, high = cases.trip_bounds([1.1, 1.2, 1.3])
+    assert mean == pytest.approx(1.2) and sigma == pytest.approx(0.1)
+    assert low == pytest.approx(1.2 - cases.TRIP_SIGMAS * 0.1)
+    assert high == pytest.approx(1.2 + cases.TRIP_SIGMAS * 0.1)
+    assert cases.trip_bounds([1.3, 1.1, 1.2]) == pytest.approx((mean, sigma, low, high))
+    with pytest.raises(CaseError):
+        cases.trip_bounds([1.2])

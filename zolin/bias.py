@@ -604,10 +604,13 @@ def _comparator(drawing, left, tap_y, out_on_sense):
     the right, so the output leaves the block without crossing the other."""
     tail, tail_y = _nmos(drawing, left, FINGER, (S["comparator_length"],))
     _source(drawing, tail, 0)
-    lengths = (S["comparator_length"],) * 2
-    first, first_y = _nmos(drawing, snap(tail.right + SPACE), FINGER, lengths)
+
+    # The left half, RO's in the pull-up and the tap's in the pull-down, is
+    # the longer, which moves each trip further from the operating current.
+    first, first_y = _nmos(drawing, snap(tail.right + SPACE), FINGER,
+                           (S["offset_length"],) * 2)
     second, second_y = _nmos(drawing, snap(first.right + SPACE), FINGER,
-                             lengths)
+                             (S["comparator_length"],) * 2)
     if out_on_sense:
         reference, reference_y, sense, sense_y = first, first_y, second, second_y
     else:

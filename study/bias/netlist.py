@@ -279,7 +279,7 @@ def chosen():
     devices = replace(devices, "xmcp", (12.0, 8.0, 3))
     return devices + [
         mos("xmda", "dns", "ro",  "dnt", "vss", NMOS, (1.0, 1.0, 2)),
-        mos("xmdb", "dnm", "nb1", "dnt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmdb", "dnm", "nb1", "dnt", "vss", NMOS, (1.0, 1.5, 2)),
         mos("xmdt", "dnt", "nc",  "vss", "vss", NMOS, (0.5, 1.0, 1)),
         mos("xmdm", "dnm", "dnm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
         mos("xmdo", "dns", "dnm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),
@@ -287,7 +287,7 @@ def chosen():
         mos("xmdj", "dny", "dns", "vss", "vss", NMOS, (0.3, 2.0, 1)),
         mos("xmdp", "dng", "dny", "dnl", "vdd", PMOS, (0.3, 0.5, 1)),
         mos("xmdn", "dng", "dny", "vss", "vss", NMOS, (0.5, 0.5, 1)),
-        mos("xmua", "upm", "ro",  "upt", "vss", NMOS, (1.0, 1.0, 2)),
+        mos("xmua", "upm", "ro",  "upt", "vss", NMOS, (1.0, 1.5, 2)),
         mos("xmub", "ups", "nt6", "upt", "vss", NMOS, (1.0, 1.0, 2)),
         mos("xmut", "upt", "nc",  "vss", "vss", NMOS, (0.5, 1.0, 1)),
         mos("xmum", "upm", "upm", "vdd", "vdd", PMOS, (1.0, 1.0, 1)),

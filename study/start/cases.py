@@ -18,6 +18,7 @@ import argparse
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -51,10 +52,14 @@ MERGE = 0.01           # V, thresholds closer than this are paused at once
 DETECTORS = {"vbp_down": "xbias.dng", "vbp_up": "xbias.upg",
              "vbc_down": "xbias.vcg"}
 
-# A pull device must stay off while the line current stays within these
-# shares of its operating value, in every sample; the project's margin
-UP_TRIP_LEAST = 1.2
-DOWN_TRIP_MOST = 0.8
+# A pull device must stay off while the line current stays within 5 % of
+# its operating value, the project's margin over the +-10 mV of
+# bias_voh_error (about 3 % of the current at the replica's diode); in
+# every sample, and at the mean less 4.5 sample sigmas (about 3 in a
+# million parts)
+UP_TRIP_LEAST = 1.05
+DOWN_TRIP_MOST = 0.95
+TRIP_SIGMAS = 4.5
 TRIP_STEP = 0.002      # V, of the forced VBP sweep
 
 # The bench's four block starts: (ramp, VBP held at)
@@ -474,6 +479,15 @@ def trip_misses(results, up_least=UP_TRIP_LEAST, down_most=DOWN_TRIP_MOST):
             if found["vbp_up"] < up_least or found["vbp_down"] > down_most]
 
 
+def trip_bounds(values, sigmas=TRIP_SIGMAS):
+    """Mean, sample sigma, and the mean less and plus sigmas sample sigmas."""
+    if len(values) < 2:
+        raise CaseError(f"{len(values)} samples give no sigma")
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return mean, sigma, mean - sigmas * sigma, mean + sigmas * sigma
+
+
 def bench_starts(sim_dir, point):
     """{(ramp, held): start in us} that the bench's own measurement printed."""
     log = Path(sim_dir) / "spec" / "bias" / point / "post.log"
@@ -557,24 +571,38 @@ def main(arguments):
         return 0
     if options.only in (None, "trips"):
         results = trip_cases(options.sim_dir, options.out_dir, options.jobs)
+        bound_misses = []
         for point in POINTS:
             mine = [item for item in results if item[0] == point]
             (_, _, operating, found), = [item for item in mine if item[1] == 0]
             sampled = [item for item in mine if item[1] > 0]
             errors = [item[2]["ro_error"] for item in sampled]
+            up = trip_bounds([item[3]["vbp_up"] for item in sampled])
+            down = trip_bounds([item[3]["vbp_down"] for item in sampled])
             lines.append(
                 f"trips {point}: nominal I {1e6 * operating['current']:.2f} uA, "
                 f"down {found['vbp_down']:.3f} I, up {found['vbp_up']:.3f} I; "
-                f"{len(sampled)} samples: down at most "
-                f"{max(item[3]['vbp_down'] for item in sampled):.3f} I, up at "
-                f"least {min(item[3]['vbp_up'] for item in sampled):.3f} I, "
-                f"RO - VREF {1e3 * min(errors):.1f} mV to {1e3 * max(errors):.1f} mV")
+                f"{len(sampled)} samples: down {down[0]:.3f} I, sigma "
+                f"{down[1]:.3f}, at most {max(item[3]['vbp_down'] for item in sampled):.3f}, "
+                f"bound {down[3]:.3f}; up {up[0]:.3f} I, sigma {up[1]:.3f}, at "
+                f"least {min(item[3]['vbp_up'] for item in sampled):.3f}, bound "
+                f"{up[2]:.3f}; RO - VREF {1e3 * min(errors):.1f} mV to "
+                f"{1e3 * max(errors):.1f} mV")
+            if up[2] < UP_TRIP_LEAST:
+                bound_misses.append(f"{point}: pull-up at {up[2]:.3f} I at the "
+                                    f"mean less {TRIP_SIGMAS:g} sample sigmas")
+            if down[3] > DOWN_TRIP_MOST:
+                bound_misses.append(f"{point}: pull-down at {down[3]:.3f} I at "
+                                    f"the mean plus {TRIP_SIGMAS:g} sample sigmas")
         missed = trip_misses(results)
-        lines.append(f"trips: {len(missed)} listed misses (up below "
-                     f"{UP_TRIP_LEAST} I or down above {DOWN_TRIP_MOST} I)")
+        lines.append(f"trips: {len(missed) + len(bound_misses)} listed misses "
+                     f"(pull-up below {UP_TRIP_LEAST} I or pull-down above "
+                     f"{DOWN_TRIP_MOST} I)")
         for point, seed, found in missed:
             lines.append(f"  miss  {point}, seed {seed}: down "
                          f"{found['vbp_down']:.3f} I, up {found['vbp_up']:.3f} I")
+        for text in bound_misses:
+            lines.append(f"  miss  {text}")
     if options.only in (None, "paused"):
         results, found = paused_cases(options.sim_dir, options.out_dir,
                                       options.jobs)
