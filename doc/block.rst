@@ -15,7 +15,7 @@ netlist and the fixed cells are written by ``python -m zolin.block`` into
 ``make block`` runs the flow into ``build/block/``.
 
 The figures below come from ``make block`` in the block stage of
-``.ci/run`` on a fresh clone of commit 4e8cc27, with CI=true and an empty
+``.ci/run`` on a fresh clone of commit 964cf05, with CI=true and an empty
 HOME, restricted to 2 cores with ``taskset -c 0,1`` (``doc/ci_time.rst``).
 The same clone's signoff stage gave the sign-off result of Section 6.
 
@@ -50,12 +50,12 @@ The floorplan is given in the following table.
 =========================  ==================================================
 item                       value
 =========================  ==================================================
-die                        114.24 µm × 75.60 µm
-core                       10 rows of 218 ``zolin_site`` sites, 104.64 µm × 63.00 µm
+die                        189.12 µm × 63.00 µm
+core                       8 rows of 374 ``zolin_site`` sites, 179.52 µm × 50.40 µm
 margin                     4.80 µm at the sides, one row height above and below
 row orientation            R0 and MX alternating from row 0, rails shared
-tap columns                at sites 0, 52, 104, 156 and 208 (24.96 µm pitch), in every row
-bias slice                 row 0, sites 10 to 154, right of that row's first tap
+tap columns                at sites 0, 52, 104, 156, 208, 260, 312 and 364 (24.96 µm pitch), in every row
+bias slice                 row 0, sites 10 to 344, right of that row's first tap
 VDD and VSS                Metal1 follow-pins, and a 1.2 µm Metal4 VDD and VSS pair in the middle of every tap interval
 signal routing             Metal2 to Metal5
 =========================  ==================================================
@@ -63,10 +63,11 @@ signal routing             Metal2 to Metal5
 The taps and the bias slice are fixed before placement, so each row starts
 and ends with a ``csl_tap`` and the taps form columns. The Metal4 stripes
 of the tap columns carry VBP and VBC from row to row, and the Metal2 lines
-of the slices carry them along each row. The columns at sites 52 and 104
+of the slices carry them along each row. The columns at sites 52 to 312
 are left out of row 0, where they would overlap the bias slice, whose own
-ties stand in for them. The tap at site 156 is one site from the bias
-slice's right edge.
+ties stand in for them. The tap at site 364 is 19 sites from the bias
+slice's right edge. Eight rows of seven tap intervals hold the 335-site
+bias slice in one row with the logic beside it.
 
 3 Flow
 ======
@@ -105,12 +106,12 @@ from the DEF, and the report fails unless they agree with OpenROAD's within
 ======================  ==========================================================
 figure                  value
 ======================  ==========================================================
-instances               32 csl_inv_x1, 8 csl_buf_x2, 8 csl2cmos_x1, 1 csl_bias_ref, 48 csl_tap
-fill                    65 csl_fill_8 (35 by the rule), 27 csl_fill_4, 34 csl_fill_2, 35 csl_fill_1
+instances               32 csl_inv_x1, 8 csl_buf_x2, 8 csl2cmos_x1, 1 csl_bias_ref, 58 csl_tap
+fill                    124 csl_fill_8 (35 by the rule), 34 csl_fill_4, 43 csl_fill_2, 39 csl_fill_1
 logic sites             824, holding 80 x1 current sources
-utilisation             79.6 % of the core before fill, taps, bias slice and the netlist's fill included
-wire length             820 µm (Metal2 107 µm, Metal3 364 µm, Metal4 349 µm)
-vias                    202
+utilisation             67.7 % of the core before fill, taps, bias slice and the netlist's fill included
+wire length             1042 µm (Metal2 118 µm, Metal3 640 µm, Metal4 283 µm)
+vias                    214
 detailed routing        no violation
 ======================  ==========================================================
 
@@ -124,42 +125,44 @@ CDL, one for each PMOS with its gate on VBP and its drain off VDD
 =========  ===============  ===============
 corner     VBC per source   VBP per source
 =========  ===============  ===============
-tt 27 °C   71.6 fF          99.2 fF
-tt -40 °C  72.6 fF          103.0 fF
-ss -40 °C  70.5 fF          97.0 fF
-ss 125 °C  68.2 fF          87.3 fF
+tt 27 °C   107.3 fF         159.3 fF
+tt -40 °C  108.9 fF         165.4 fF
+ss -40 °C  105.7 fF         155.8 fF
+ss 125 °C  102.2 fF         140.1 fF
 =========  ===============  ===============
 
-By hand at ss and 125 °C, VBC is (48 × 65.8 + 65 × 34.9 + 27 × 0.56 +
-34 × 0.26 + 35 × 0.14) fF / 80 = 68.2 fF, and VBP is (48 × 41.4 + 65 × 59.7 +
-27 × 40.7 + 34 × 0.28 + 35 × 0.15) fF / 80 = 87.3 fF. The rule alone
-guarantees 27.2 fF and 32.8 fF. The block holds about 2.5 times that, because
-the fill step fills every free site and the ten short rows carry 48 taps
-for 80 sources.
+By hand at ss and 125 °C, VBC is (58 × 65.8 + 124 × 34.9 + 34 × 0.56 +
+43 × 0.26 + 39 × 0.14) fF / 80 = 102.2 fF, and VBP is (58 × 41.4 +
+124 × 59.7 + 34 × 40.7 + 43 × 0.28 + 39 × 0.15) fF / 80 = 140.1 fF. The
+rule alone guarantees 27.2 fF and 32.8 fF. The block holds about four
+times that, because the fill step fills every free site of rows made
+wide enough for the bias slice, and the rows carry 58 taps for 80
+sources.
 
 5 Time
 ======
 
 The time of each stage on 2 cores is given in the following table, from the
-flow's own stage lines in the same run. ``.ci/run`` printed 5 s for its
+flow's own stage lines in the same run. ``.ci/run`` printed 4 s for its
 block stage, which also builds the cells' GDS and starts both tools.
 
 =========  ==========
 stage      seconds
 =========  ==========
-floorplan  0.01
+floorplan  0.02
 pdn        0.01
-place      0.03
-route      2.37
-write      0.01
-gds        0.01
-all        2.44
+place      0.04
+route      1.63
+write      0.00
+gds        0.02
+all        1.72
 =========  ==========
 
 The plan's budget for the routed block is 5 minutes on 2 cores, so the
-block uses about 2 % of it. A run of ``make block`` on the same sources
-without the 2-core restriction, on the 8-core host, wrote the same DEF. signoff's routed check took 54 s of the signoff
-stage for the block's DRC and LVS.
+block uses about 1 % of it. signoff's routed check took 50 s of the
+signoff stage for the block's DRC and LVS. A run of ``make block`` on the
+same commit without the 2-core restriction gave the same report figures;
+its DEF was not compared.
 
 6 Sign-off
 ==========
@@ -167,8 +170,8 @@ stage for the block's DRC and LVS.
 In the signoff stage of the same run, the routed check passed 11 of 11
 items: each of the nine row cells is in the block's GDS as now drawn, the
 kit's KLayout DRC deck finds no violation, and the LVS of the flattened
-block matches all 632 devices, which is the count of the placed cells' CDL
-devices. The block's timing, antennas and metal
+block matches all 807 devices, which is the count of the placed cells' CDL
+devices (32 × 4 + 8 × 12 + 8 × 14 + 73 + 58 × 2 + 34 × 1 + 124 × 2). The block's timing, antennas and metal
 density are not checked, and no Liberty view exists to time it.
 
 7 Use in other blocks

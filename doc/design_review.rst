@@ -14,9 +14,10 @@ findings C1 to C5, which the extracted runs of ``study/cascode`` cover where
 a run can. The review of the bias slice added B1 to B5, the review of the
 mismatch rows and the start-up change D1 to D3, the mismatch trial M1 to
 M4, the quiet-supply benches Q1 to Q3, the routed block P1 and P2, and the
-review of the bias slice's start-up circuit F1 and F2. A row marked open
-is not covered yet, and its item stands in ``signoff/pending`` where a row
-of the specification or a part of the plan covers it.
+review of the bias slice's start-up circuit F1 and F2, with F3 and F4 from
+its own runs, and a second review of that circuit G1 and G2. A row marked open is not covered yet, and its item stands in
+``signoff/pending`` where a row of the specification or a part of the plan
+covers it.
 
 1 Findings of the first review
 ==============================
@@ -58,10 +59,10 @@ that the part is not built yet.
        and -40 °C and at the fast corner.
      - Replica bias, with the current window taken from the loop's spread.
        The window is 5 µA to 20 µA.
-     - row bias_current on the bias bench: 6.43 µA at ss and 125 °C to
-       17.49 µA at tt and -40 °C (doc/bias.rst, Section 4). The fast corner
-       is not run; a schematic run gives 26.7 µA at ff and -40 °C
-       (Section 4 of this table, B5).
+     - row bias_current on the bias bench: 6.73 µA at ss and 125 °C to
+       17.66 µA at tt and -40 °C (doc/bias.rst, Section 4). The fast corner
+       is not run in CI; the extracted slice gives 28.08 µA at ff, 1.32 V
+       and -40 °C in ``study/start`` (Section 4 of this table, B5).
      - covered at tt and ss, ff open
    * - R4
      - medium
@@ -284,7 +285,7 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        below saturation and M_P 0.2 mV below at tt and -40 °C. VBC was tried
        from VDD − 0.75 V to VDD − 0.95 V, and VDD − 0.90 V keeps M_P 35 mV
        into saturation at every corner-temperature, so it was the target of
-       the VBC generator. The diode of csl_bias_ref gives VDD − 0.79 V to
+       the VBC generator. The diode of csl_bias_ref gives VDD − 0.80 V to
        VDD − 0.95 V on the extracted cell (doc/bias.rst, Section 4), lower
        when hot, where M_P needs less, and M_P keeps 12 mV or more of
        margin at ss and 125 °C (design review, Section 4). The levels bench
@@ -371,9 +372,10 @@ summarised after it.
        twice its former current, the VBC sink carries 3I, and three pull
        devices that are off in operation bring VBP and VBC in from either
        rail (doc/bias.rst, Sections 1 and 2).
-     - row bias_start_block: at most 0.498 µs at ss and 125 °C on the
+     - row bias_start_block: at most 0.670 µs at ss and 125 °C on the
        extracted cells with the rule's fill (doc/bias.rst, Section 4); the
-       paused ramps and mismatch starts of Section 5
+       paused ramps, at most 0.749 µs, and the mismatch starts, at most
+       0.959 µs, of its Section 5 in ``study/start``
      - covered
    * - B2
      - medium
@@ -411,7 +413,10 @@ summarised after it.
        above the 20 µA window, which the specification runs only at tt
        and ss.
      - Not fixed; the window is judged at the specification's corners.
-     - none
+       The drawn slice of the start-up change, extracted, gives 28.08 µA
+       at ff, 1.32 V and -40 °C and 16.43 µA at 125 °C
+       (``study/start/run.sh fast``, doc/bias.rst, Section 5.4).
+     - none in CI
      - noted
 
 The reviewer also ran, and found no fault in: bias_current and
@@ -644,7 +649,10 @@ bias, so one fresh reviewer received the requirements, the plan and the
 proposed schematic, which is the variant ``reviewed`` of
 ``study/bias/netlist.py``, and worked cases with ngspice on the kit's
 models at tt, ss and ff from -40 °C to 125 °C. Its decks are not kept in
-the repository. The findings are listed in the following table.
+the repository. The findings are listed in the following table, with F3
+and F4 from the project's own runs of ``study/start``. Status "covered"
+here means that the named run of ``study/start`` gives the figure quoted;
+those runs are not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -674,8 +682,10 @@ the repository. The findings are listed in the following table.
        ``reviewed_robust_trips``). A coarse copy of about 2 I stays beside
        the pull-up's comparator for the start after a fast ramp, while VBC
        is still coupled high and RO cannot rise (doc/bias.rst, Section 2).
-     - ``study/start/run.sh cases``, trips of the extracted cells on 30
-       samples at six corner-temperatures (doc/bias.rst, Section 5.3)
+     - ``study/start/run.sh cases`` on commit 964cf05, trips of the
+       extracted cells on 30 samples at six corner-temperatures: no sample
+       trips the pull-up below 1.115 I or the pull-down above 0.871 I
+       (doc/bias.rst, Section 5.3)
      - covered
    * - F2
      - low
@@ -687,6 +697,36 @@ the repository. The findings are listed in the following table.
        every paused ramp settles after the ramp completes.
      - paused ramps of doc/bias.rst, Section 5.1
      - noted
+   * - F3
+     - medium
+     - Found by the trips of ``study/start/cases.py``, not by the reviewer.
+       At the mean less 4.5 sample sigmas of 30 samples the VBP pull-up of
+       the chosen design trips at 1.026 I (ss, -40 °C), 1.034 I (ss,
+       27 °C) and 1.049 I (ss, 125 °C), inside the 5 % clearance that the
+       study asks. The ±10 mV of bias_voh_error moves the current by
+       about 3 %. No sample trips below 1.115 I.
+     - Not fixed. Longer comparator halves than 1.5 µm, which would move
+       the trip further, were not run, and the longest start under
+       mismatch is already 0.959 µs against 1 µs. The item stands in
+       ``signoff/pending`` as study:start:trip_margin.
+     - three listed misses of ``study/start/run.sh cases`` (doc/bias.rst,
+       Section 5.3)
+     - open
+   * - F4
+     - medium
+     - Found by ``study/start/run.sh chosen mismatch``, not by the
+       reviewer. On the schematic one of 120 mismatch starts at ss and
+       125 °C takes 1.030 µs (seed 14, 10 ns ramp from VDD), against 1 µs.
+       VBP passes its final value while the pull-down still acts, lies
+       37 mV below it at 0.4 µs, and the loop brings it back by about half
+       in each 0.3 µs. On the extracted cells the longest of the 120 starts
+       is 0.959 µs.
+     - Not fixed. The bias rows of the specification run without mismatch
+       and are met (longest 0.670 µs). The item stands in
+       ``signoff/pending`` as study:start:mismatch_start.
+     - the listed miss of ``study/start/run.sh chosen mismatch``
+       (study/start/results.rst, Section 3)
+     - open
 
 The reviewer also ran, and found no fault in: the bench's rows at tt, ss
 and ff from -40 °C to 125 °C (block start at most 0.491 µs); the VBC
@@ -700,3 +740,65 @@ and 0.85 VDD for 2 µs (at most 0.75 µs, 0.865 µs over 30 samples at ss and
 125 °C); and the headroom of the levels bench, 103 mV to 125 mV. These
 cases were run on the reviewed design, before F1 was fixed.
 
+A second fresh reviewer received the requirements, the plan and the
+chosen schematic as of commit c2a2f91, before the RO half of the pull-up's
+pair and the tap half of the pull-down's were lengthened to 1.5 µm, and
+worked cases with ngspice on the kit's models at tt, ss and ff. Its decks
+are not kept in the repository. It found no fault of high or medium
+severity, and the two of low severity that are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason
+     - covered by
+     - status
+   * - G1
+     - low
+     - After a fast VDD edge NC is still rising, so MUR sinks almost
+       nothing and UPC floats high (0.52 V with NC at 0.27 V), and the NOR
+       turns MUK on while MDK is on. At tt and -40 °C on 400 slices, a
+       10 ns ramp paused at 0.28 V gives 250 µA in MDK and 21 µA in MUK
+       together for 10 ns; at ss and 125 °C on one slice, paused at
+       0.6 VDD, 8.8 µA and 4.2 µA for 51 ns. Every such run settles within
+       0.77 µs.
+     - Not fixed. No row fails, and the cost is current for tens of
+       nanoseconds after a fast edge. Holding UPC low until NC has
+       settled, or blocking the pull-up's NOR while DNY is low, would
+       remove it. The coarse sense is unchanged since c2a2f91.
+     - none; the paused ramps of ``study/start`` time the start but do
+       not look for both pull devices on at once
+     - open
+   * - G2
+     - low
+     - The plan's table of cells (Section 3) gives csl_bias_ref as 2I plus
+       divider. The drawn slice draws 111.5 µA at tt and 27 °C against
+       46.9 µA for 2I plus divider, and 59.4 µA at ss and 125 °C against
+       28.0 µA.
+     - The slice's supply is stated per corner in doc/bias.rst, Sections 4
+       and 6 (6.21 I plus the divider by hand). The plan is not a file of
+       this repository; the item stands in ``signoff/pending`` as
+       plan:doc:bias_supply.
+     - row bias_supply_ua, printed by the bias bench
+     - open
+
+The second reviewer also ran, and found no fault in: the bench at tt and
+ss from -40 °C to 125 °C and at ff at -40 °C and 125 °C (block start at
+most 0.677 µs, ``bias_voh_error`` within 8.8 mV); the operating point on
+30 samples at five corner-temperatures, where MDK, MUK and MVK stay off
+(at most 82 nA) and RO sits at least 42.6 mV above NB1 and 32.5 mV below
+NT6; the bench's eight starts on 30 samples at ss and 125 °C (at most
+0.805 µs) and at tt and -40 °C (0.381 µs); paused ramps from 0.10 V to
+0.8 VDD, nominal and on 30 samples (at most 0.901 µs); ramps of 30 ns to
+3 µs (0.726 µs); lines of 3 to 100 slices (0.395 µs); supply dips to
+0.9 VDD down to 0 V for 0.1 µs to 10 µs (0.669 µs, and 0.899 µs on 30
+samples for a dip to 0 V); VDD steps of ±10 % (0.38 µs); and its own
+headroom bench, whose mean less three sigma on 30 samples at ss and
+125 °C is 54 mV against 50 mV. It noted that the 400-slice step at ss and
+125 °C is still 4.4 % of the step 1 µs after it, which bias_ringing,
+counting only excursions past the final value, does not judge.

@@ -3,13 +3,15 @@
 # study/start/cases.py    paused ramps and mismatch starts of the bias line
 # ------------------------------------------------------------------------------
 # Reruns the bias bench's line of 400 slices, 80 taps and the rule's fill on
-# the decks that signoff wrote: a VDD ramp that stops for 10 us at each
-# detector's threshold and at 0.6 and 0.8 VDD, and the bench's four block
-# starts on 30 seeds of the kit's mismatch models. One ngspice thread a run,
-# each in its own folder.
+# the decks that signoff wrote: the trips of the VBP pull devices on a line
+# of one slice, nominal and on 30 seeds of the kit's mismatch models; a VDD
+# ramp that stops for 10 us at each detector's threshold and at 0.6 and
+# 0.8 VDD; and the bench's four block starts on 30 seeds. With --only lines
+# it prints the settling of VBP and VBC apart from the bench's own runs.
+# One ngspice thread a run, each in its own folder.
 #
 #   python3 study/start/cases.py SIGNOFF_SIM_DIR OUT_DIR [--jobs N]
-#                                [--only paused|mismatch]
+#                                [--only trips|paused|mismatch|lines]
 #
 # SIGNOFF_SIM_DIR is the folder that 'signoff sim signoff/zolin.toml bias
 # --out SIGNOFF_SIM_DIR' wrote.
