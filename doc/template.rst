@@ -95,7 +95,9 @@ of the 2-core ``.ci/run`` recorded in ``doc/ci_time.rst``. The fill areas
 come from ``signoff run signoff/zolin.toml --only
 drc,lvs,pex,lef,abutment,original,rebuilt`` on the layout of commit
 6cc9dfb, except the row of ``csl_bias_ref``, which was redrawn with its
-start-up devices and is given by ``python -m zolin.build report``. The
+start-up devices and is given by ``python -m zolin.build report`` on
+commit 964cf05; signoff's lvs figure of the 2-core ``.ci/run`` of that
+commit reads 1013 µm². The
 locked limits hold ``csl_inv_x1.area_um2`` to the goal below.
 
 ============  =====  =========  ===========  ==========================================
@@ -105,7 +107,7 @@ csl_inv_x1    10     4.80       30.24        M_P 8 µm / 1 µm (2 fingers), M_C 
 csl_buf_x2    30     14.40      90.72        an x1 stage into two x1 bodies joined on Metal2, the inner net on Metal2 at the gate contact height
 csl2cmos_x1   33     15.84      99.79        an x1 stage, two M_I branches on x1 current sources, a CMOS inverter (Section 4.6)
 csl_tap       10     4.80       30.24        ties, PMOS capacitors 4 µm / 1.01 µm on VBP and 3.48 µm / 1.60 µm on VBC, stripes and via stacks
-csl_bias_ref  290    139.20     876.96       replica bias with start-up (doc/bias.rst, Section 3)
+csl_bias_ref  335    160.80     1013.04      replica bias with start-up (doc/bias.rst, Section 3)
 csl_fill_1    1      0.48       3.024        rails, wells and the VBP and VBC lines only
 csl_fill_2    2      0.96       6.048        rails, wells and the VBP and VBC lines only
 csl_fill_4    4      1.92       12.096       PMOS capacitor 4 µm / 1.03 µm on VBP

@@ -16,7 +16,7 @@ The library holds the following cells at present.
 | csl_buf_x2   | Y = A    | 30    | an x1 stage into an x2 stage, current I + 2I   |
 | csl2cmos_x1  | Y = A    | 33    | CSL levels in, full swing out; paired branches draw 2I in either state |
 | csl_tap      | none     | 10    | NWell and substrate ties, VBP and VBC decoupling, Metal4 VBP and VBC stripes |
-| csl_bias_ref | bias     | 290   | replica bias of VBP and VBC with start-up pull devices, one for each block; own well and substrate ties |
+| csl_bias_ref | bias     | 335   | replica bias of VBP and VBC with start-up pull devices, one for each block; own well and substrate ties |
 | csl_fill_N   | none     | 1, 2, 4, 8 | rails, wells and lines; VBP decoupling at 4 sites, VBP and VBC decoupling at 8 sites; one csl_fill_8 for every 24 logic sites |
 
 The template, the fill cells and the decoupling rule are described in
