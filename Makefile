@@ -6,9 +6,12 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
-.PHONY: all setup gds lef report test block signoff update-lef clean
+.PHONY: all setup gds lef report model params design test block signoff \
+        update-lef clean
 
-all: gds lef report
+JOBS ?= 2
+
+all: gds lef report model
 
 # -- environment ---------------------------------------------------------------
 setup: $(STAMP)
@@ -28,6 +31,20 @@ lef: gds
 
 report: $(STAMP)
 	$(PYTHON) -m zolin.build report
+
+# -- model ---------------------------------------------------------------------
+# Rebuilt copies of the fitted parameters and of the design values, which
+# signoff compares with the committed ones
+model: $(STAMP)
+	$(PYTHON) -m zolin.params --out build/params -j $(JOBS)
+	$(PYTHON) -m zolin.procedure --out build/design/design_values.toml
+
+params: $(STAMP)
+	$(PYTHON) -m zolin.params --out build/params -j $(JOBS)
+	cp build/params/sg13g2_lv.toml params/
+
+design: $(STAMP)
+	$(PYTHON) -m zolin.procedure
 
 # The committed LEF, and the block netlist and floorplan written from it, must
 # equal the built ones, which signoff compares.

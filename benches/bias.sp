@@ -93,6 +93,7 @@ let supply_ua  = 1e6 * i(vbias)
 echo "bias_current = $&current_ua"
 echo "bias_voh_error = $&error_low"
 echo "bias_voh_error = $&error_same"
+echo "bias_voh = $&v(yline)"
 echo "bias_supply_ua = $&supply_ua"
 echo "bias_vbp = $&v(vbp)"
 echo "bias_vbc = $&v(vbc)"

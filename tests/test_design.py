@@ -35,20 +35,20 @@ def test_missing_table_fails(tmp_path):
 
 def test_garbled_table_fails(tmp_path):
     with pytest.raises(DesignError):
-        design.load(copy(tmp_path, "gv = 5.0", "gv = 5.0.0"))
+        design.load(copy(tmp_path, "= 5.0\n", "= 5.0.0\n"))
 
 
 @pytest.mark.parametrize("old, new", [
-    ("gv = 5.0", "# gv removed"),
-    ("lc = 0.13", "lc = 0.13\nlength = 1.0"),
+    ("gv        = 5.0", "# gv removed"),
+    ("lc        = 0.13", "lc        = 0.13\nlength = 1.0"),
     ("[bias]", "[biasing]"),
-    ("wl = 0.5", 'wl = "0.5"'),
-    ("wl = 0.5", "wl = true"),
-    ("wl = 0.5", "wl = 0.0"),
-    ("wl = 0.5", "wl = -0.5"),
+    ("wl        = 0.5", 'wl        = "0.5"'),
+    ("wl        = 0.5", "wl        = true"),
+    ("wl        = 0.5", "wl        = 0.0"),
+    ("wl        = 0.5", "wl        = -0.5"),
     ("pair_fingers     = 8", "pair_fingers     = 8.0"),
-    ("l_fingers = 2 ", "l_fingers = 2.0 "),
-    ("wd = 0.3 ", "wd = 0.0 "),
+    ("l_fingers = 2\n", "l_fingers = 2.0\n"),
+    ("wd        = 0.3\n", "wd        = 0.0\n"),
     ("divider_strips = 25", "divider_strips = 25.5"),
 ])
 def test_wrong_entry_fails(tmp_path, old, new):
@@ -57,7 +57,7 @@ def test_wrong_entry_fails(tmp_path, old, new):
 
 
 def test_smallest_positive_value_reads(tmp_path):
-    table = design.load(copy(tmp_path, "lc = 0.13", "lc = 0.001"))
+    table = design.load(copy(tmp_path, "= 0.13\n", "= 0.001\n"))
     assert table["stage"]["lc"] == 0.001
 
 

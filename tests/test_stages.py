@@ -25,11 +25,16 @@ def wide(wl, **size):
     return dict(size, wl=wl, wd=wl)
 
 
+def test_md_length_takes_the_nearest_grid_line():
+    assert StageSize(gv=5.001).ld == pytest.approx(1.32)
+    assert StageSize(gv=4.5).ld == pytest.approx(1.19)
+    assert StageSize(gv=4.49).ld == pytest.approx(1.185)
+
+
 @pytest.mark.parametrize("size, rule", [
     (dict(gv=1.0), "Gv"),
     (dict(wp=7.995), "grid"),
     (dict(ONE, ll=0.435), "grid"),
-    (dict(gv=5.001), "grid: L_D"),
     (dict(wc=0.59), "Cnt.c"),
     (dict(source=SINGLE, wp=0.59), "Cnt.c"),
     (wide(0.295, **ONE), "Cnt.c"),

@@ -10,7 +10,7 @@ from zolin.design import STAGE
 from zolin import template as t
 from zolin.devices import (END_STRIP, PAD, SHARED_STRIP, STEPPED_STRIP,
                            STRAP_WIDTH)
-from zolin.drawing import Drawing, snap, snap_up
+from zolin.drawing import GRID, Drawing, snap, snap_up
 
 R = rules.value
 
@@ -49,8 +49,9 @@ class StageSize:
 
     @property
     def ld(self):
-        """M_D's length from Gv = (W/L)_L / (W/L)_D."""
-        return snap(self.gv * self.ll * self.wd / (self.l_fingers * self.wl))
+        """M_D's length from Gv = (W/L)_L / (W/L)_D, on the nearest grid line."""
+        exact = self.gv * self.ll * self.wd / (self.l_fingers * self.wl)
+        return snap(round(exact / GRID) * GRID)
 
 
 @dataclass(frozen=True)
@@ -204,13 +205,7 @@ def check_stage(size, drive=1):
         if fingers != 2:
             raise ParameterError(f"{label} is drawn as two fingers around one "
                                  f"shared drain; {fingers} are not drawn")
-    try:
-        length_d = size.ld
-    except ValueError:
-        raise ParameterError(f"grid: L_D of Gv x L_L x W_D / W_L ({size.gv} "
-                             f"x {size.ll} x {size.wd} / {size.l_fingers} x "
-                             f"{size.wl} um) is off the {R('grid')} um "
-                             "grid") from None
+    length_d = size.ld
     cascode = size.source == CASCODE
     widths = [("W_L", size.wl), ("W_D", size.wd), ("W_P finger", size.wp / 2)]
     lengths = [("L_L", size.ll), ("L_D", length_d), ("L_P", size.lp)]
