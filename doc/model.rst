@@ -99,8 +99,9 @@ following table at tt and ss, -40, 27 and 125 °C.
 step  rule
 ====  =======================================================================
 1     I within the bias_current row's 5 µA to 20 µA, 10 % inside both ends
-2     NM_H and NM_L of the solved stage (form own) at least 0.10 V plus
-      0.040 V for mismatch and 0.025 V for the model
+2     NM_H and NM_L of the solved stage (form ekv) at least 0.10 V plus
+      0.040 V for mismatch and 0.025 V for the model, and its swing at
+      least 0.50 V plus 0.040 V
 3     M_L two fingers of 0.50 µm / 0.88 µm, the smallest that the rows
       under mismatch allow (Levels, noise margins and headroom of x1,
       Section 6)

@@ -77,6 +77,19 @@ def tap_after(reference):
     return round(above)
 
 
+def divider_links(reference, stack=5):
+    """V_REF's link and the comparators' taps one strip either side, each
+    inside an ascending stack of the divider, as the bias slice draws them."""
+    after = tap_after(reference)
+    links = (after - 1, after, after + 1)
+    for link in links:
+        index, strip = divmod(link, stack)
+        if index % 2 == 0 or strip == 0:
+            raise DesignError(f"k = {reference['k']} puts a tap after strip "
+                              f"{link}, on no link of an ascending stack")
+    return links
+
+
 VALUES = load()
 REFERENCE = VALUES["reference"]
 STAGE = VALUES["stage"]

@@ -113,6 +113,14 @@ def tau_r(load, n, beta_d, current, gv, vt, low):
     return c + d
 
 
+def c_cs(junction, c_area, c_perimeter):
+    """Drain junction on Y from the drawn area (um2) and perimeter (um);
+    c_area in fF/um2 and c_perimeter in fF/um; returns F."""
+    _positive(c_area=c_area, c_perimeter=c_perimeter)
+    return 1e-15 * (c_area * junction.area_um2
+                    + c_perimeter * junction.perimeter_um)
+
+
 def spike_rise(c_cs, c_eq, gv):
     """|I'_MAX / I|, rising input step; (7)."""
     _positive(c_cs=c_cs)
@@ -151,6 +159,29 @@ class Nmos:
         if drain >= drive / self.n:
             return self.beta * drive ** 2 / (2 * self.n)
         return self.beta * (drive * drain - self.n * drain ** 2 / 2)
+
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+@dataclass(frozen=True)
+class EkvNmos:
+    """The same V_t, n and beta with EKV's interpolation into weak inversion."""
+    vt: float
+    n: float
+    beta: float
+    temp: float          # C
+
+    def current(self, gate, drain):
+        thermal = BOLTZMANN * (self.temp + 273.15) / CHARGE
+        pinch = (gate - self.vt) / self.n
+
+        def branch(x):
+            return x * x if x > 40 else math.log1p(math.exp(x)) ** 2
+        return 2 * self.n * self.beta * thermal ** 2 * (
+            branch(pinch / (2 * thermal))
+            - branch((pinch - drain) / (2 * thermal)))
 
 
 def output(vin, logic, diode, current, triode=None):
@@ -225,7 +256,7 @@ BENCH_ROWS = {"vol": "x1_vol", "vil": "x1_vil", "vih": "x1_vih",
               "vth": "x1_vth",
               "nm_h": "nm_h", "nm_l": "nm_l", "swing": "swing",
               "voh": "bias_voh", "current": "bias_current"}
-VARIANTS = ("table", "one_vt", "own", "triode")
+VARIANTS = ("table", "one_vt", "own", "triode", "ekv")
 
 
 def read_values(path):
@@ -273,11 +304,17 @@ def read_values(path):
     return table
 
 
-def stage_devices(values, size, triode=False):
-    """M_L and M_D of the x1 stage from the fitted parameters."""
+def stage_devices(values, size, triode=False, temp=None):
+    """M_L and M_D of the x1 stage from the fitted parameters; with temp,
+    EKV's interpolation in place of the square law."""
     logic, diode = values["ML"], values["MD"]
     squares_l = size.l_fingers * size.wl / size.ll
     squares_d = size.wd / size.ld
+    if temp is not None:
+        return (EkvNmos(logic["vt"], logic["n"],
+                        1e-6 * logic["kp_ua"] * squares_l, temp),
+                EkvNmos(diode["vt"], diode["n"],
+                        1e-6 * diode["kp_ua"] * squares_d, temp), None)
     ml = Nmos(logic["vt"], logic["n"], 1e-6 * logic["kp_ua"] * squares_l)
     md = Nmos(diode["vt"], diode["n"], 1e-6 * diode["kp_ua"] * squares_d)
     if not triode:
@@ -287,7 +324,7 @@ def stage_devices(values, size, triode=False):
     return ml, md, mt
 
 
-def predict(variant, values, size, bench):
+def predict(variant, values, size, bench, temp):
     """The seven quantities of one variant at one corner-temperature."""
     diode = values["MD"]
     voh = bench["voh"]
@@ -299,6 +336,9 @@ def predict(variant, values, size, bench):
         ml = Nmos(diode["vt"], diode["n"], beta * size.gv)
         current = beta * (voh - diode["vt"]) ** 2 / (2 * diode["n"])
         return solved_levels(ml, md, current, voh)
+    if variant == "ekv":
+        ml, md, _ = stage_devices(values, size, temp=temp)
+        return solved_levels(ml, md, bench["current"], voh)
     ml, md, mt = stage_devices(values, size, triode=variant == "triode")
     return solved_levels(ml, md, bench["current"], voh, triode=mt)
 
@@ -308,13 +348,17 @@ def compare(bench_table, parameters, size):
     errors = {}
     for corner, temp in POINTS:
         bench = bench_table[(corner, temp)]
+        voh = bench["voh"]
         values = {name: parameters[(corner, temp, name)]
                   for name in ("ML", "MD")}
         for variant in VARIANTS:
-            model = predict(variant, values, size, bench)
+            model = predict(variant, values, size, bench, temp)
             for quantity in QUANTITIES:
                 errors[(variant, corner, temp, quantity)] = \
                     (model[quantity], model[quantity] - bench[quantity])
+            if "voh_solved" in model:
+                errors[(variant, corner, temp, "voh_solved")] = \
+                    (model["voh_solved"], model["voh_solved"] - voh)
     return errors
 
 
@@ -343,7 +387,9 @@ def report(bench_table, errors):
                            ("one_vt", "solved, one V_t, beta_L = Gv beta_D"),
                            ("own", "solved, each device's own V_t, n, beta"),
                            ("triode", "as own, M_L's triode beta below "
-                                      "saturation")):
+                                      "saturation"),
+                           ("ekv", "as own, EKV's interpolation into weak "
+                                   "inversion")):
         lines += [f"{title}", header]
         for quantity in QUANTITIES:
             cells = "".join(
@@ -362,6 +408,11 @@ def report(bench_table, errors):
         lines.append(f"{quantity:<14}" + "".join(
             f"{scale * bench_table[(c, t)][quantity]:>11.4f}"
             for c, t in POINTS))
+    lines += ["", "check of the fits: V_OH of the fitted M_D at the bench's I "
+              "(mV, model less bench)",
+              f"{'own':<14}" + "".join(
+                  f"{1e3 * errors[('own', c, t, 'voh_solved')][1]:>+11.1f}"
+                  for c, t in POINTS)]
     found = misses(errors)
     lines += ["", "misses of Table I: " + (", ".join(
         f"{q} (worst {1e3 * worst(errors, 'table', q)[2]:+.1f} mV at "

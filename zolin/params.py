@@ -261,9 +261,10 @@ def fit_junction(samples):
 def _solve(matrix, vector):
     size = len(vector)
     rows = [list(matrix[i]) + [vector[i]] for i in range(size)]
+    scale = max(abs(value) for row in matrix for value in row)
     for col in range(size):
         pivot = max(range(col, size), key=lambda r: abs(rows[r][col]))
-        if abs(rows[pivot][col]) < 1e-300:
+        if abs(rows[pivot][col]) <= 1e-9 * scale:
             raise ParamsError("junction samples do not separate area and "
                               "perimeter")
         rows[col], rows[pivot] = rows[pivot], rows[col]

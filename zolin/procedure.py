@@ -26,6 +26,7 @@ class ProcedureError(ValueError):
 class Limits:
     vdd: dict
     nm: float
+    swing: float
     voh: float
     current: tuple
 
@@ -39,6 +40,7 @@ class Point:
     current: float
     nm_h: float
     nm_l: float
+    swing: float
     table_nm_h: float
     table_nm_l: float
     vsat_p: float
@@ -72,6 +74,7 @@ def read_limits(path=LIMITS):
                              for corner in ("tt", "ss")},
                         nm=max(float(rows["nm_h"]["min"]),
                                float(rows["nm_l"]["min"])),
+                        swing=float(rows["swing"]["min"]),
                         voh=float(rows["voh"]["min"]),
                         current=(1e-6 * float(rows["bias_current"]["min"]),
                                  1e-6 * float(rows["bias_current"]["max"])))
@@ -111,12 +114,13 @@ def evaluate(k, gv, size, parameters, limits, levels=True):
                   for name in ("ML", "MD", "MP", "MC")}
         vdd = limits.vdd[corner]
         voh = k * vdd
-        logic, diode, _ = model.stage_devices(values, size)
+        logic, diode, _ = model.stage_devices(values, size, temp=temp)
         if voh <= diode.vt:
             raise ProcedureError(f"k = {k} puts V_OH below V_t at {corner} "
                                  f"{temp} C")
-        current = diode.beta * (voh - diode.vt) ** 2 / (2 * diode.n)
-        solved = table = {"nm_h": math.inf, "nm_l": math.inf}
+        current = diode.current(voh, voh)
+        solved = {"nm_h": math.inf, "nm_l": math.inf, "swing": math.inf}
+        table = solved
         if levels:
             solved = model.solved_levels(logic, diode, current, voh,
                                          points=400)
@@ -127,7 +131,7 @@ def evaluate(k, gv, size, parameters, limits, levels=True):
         beta_c = 1e-6 * cascode["kp_ua"] * size.wc / size.lc
         points.append(Point(
             corner, temp, vdd, voh, current, solved["nm_h"], solved["nm_l"],
-            table["nm_h"], table["nm_l"],
+            solved["swing"], table["nm_h"], table["nm_l"],
             math.sqrt(2 * current / (source["n"] * beta_p)),
             math.sqrt(2 * current / (cascode["n"] * beta_c))))
     return points
@@ -147,6 +151,8 @@ def failures(points, limits, rules):
             found.append(f"I {1e6 * point.current:.2f} uA at {where}")
         if min(point.nm_h, point.nm_l) < target:
             found.append(f"NM {min(point.nm_h, point.nm_l):.3f} V at {where}")
+        if point.swing < limits.swing + rules["nm_guard_mismatch"]:
+            found.append(f"swing {point.swing:.3f} V at {where}")
         if point.vdd - point.voh < limits.voh:
             found.append(f"VDD - V_OH {point.vdd - point.voh:.3f} V at {where}")
         if point.room < 0:
@@ -165,11 +171,21 @@ def candidates(strips):
     for above in range(1, strips):
         k = round(1 - above / strips, 6)
         try:
-            design.tap_after({"divider_strips": strips, "k": k})
+            design.divider_links({"divider_strips": strips, "k": k})
         except design.DesignError:
             continue
         found.append(k)
     return found
+
+
+def better(candidate, best):
+    """Higher worst-case current first, then the smaller Gv."""
+    if best is None:
+        return True
+    _, gv, current = candidate[:3]
+    if abs(current - best[2]) > 1e-12:
+        return current > best[2]
+    return gv < best[1]
 
 
 def choose(size, parameters, limits, rules, strips):
@@ -183,29 +199,32 @@ def choose(size, parameters, limits, rules, strips):
     best = None
     for k in candidates(strips):
         first = None
+        nearest = None
         for gv in gains:
             try:
-                if failures(evaluate(k, gv, size, parameters, limits,
-                                     levels=False), limits, rules):
-                    continue
-                points = evaluate(k, gv, size, parameters, limits)
-            except (ProcedureError, model.ModelError):
-                continue
-            if failures(points, limits, rules):
+                found = failures(evaluate(k, gv, size, parameters, limits,
+                                          levels=False), limits, rules)
+                if not found:
+                    points = evaluate(k, gv, size, parameters, limits)
+                    found = failures(points, limits, rules)
+            except (ProcedureError, model.ModelError) as error:
+                found = [str(error)]
+            if found:
+                if nearest is None or len(found) < len(nearest[1]):
+                    nearest = (gv, found)
                 continue
             current = max(point.current for point in points)
             if first is None:
                 first = (gv, points)
-            if best is None or current > best[2] + 1e-12 or (
-                    abs(current - best[2]) <= 1e-12 and gv < best[1]):
+            if better((k, gv, current), best):
                 best = (k, gv, current, points)
-        table.append((k, first))
+        table.append((k, first or nearest))
     if best is None:
         raise ProcedureError("no k on the divider and no Gv meets every rule")
     return best, table
 
 
-def width_of_source(points, size, parameters, rules):
+def width_of_source(points, size, parameters):
     """Step 6: the narrowest M_P of length lp whose V_sat fits every point."""
     narrowest = 0.0
     for point in points:
@@ -217,9 +236,6 @@ def width_of_source(points, size, parameters, rules):
         squares = 2 * point.current / (source["n"] * 1e-6 * source["kp_ua"]
                                        * room ** 2)
         narrowest = max(narrowest, squares * size.lp)
-    if narrowest > rules["wp_band"]:
-        raise ProcedureError(f"M_P needs {narrowest:.2f} um, more than the "
-                             f"slice's {rules['wp_band']} um")
     return narrowest
 
 
@@ -280,7 +296,7 @@ def run(inputs, parameters, limits):
     (k, gv, _, points), table = choose(
         size, parameters, limits, rules,
         inputs["reference"]["divider_strips"])
-    narrowest = width_of_source(points, size, parameters, rules)
+    narrowest = width_of_source(points, size, parameters)
     return k, gv, rules["wp_band"], narrowest, points, table, size
 
 
@@ -300,10 +316,11 @@ def summary(k, gv, wp, narrowest, points, table, size, limits, rules):
         "smallest Gv meeting every rule, per k",
         f"{'k':>6}{'Gv':>6}{'I low':>9}{'I high':>9}{'NM':>8}{'room':>8}"]
     for each_k, first in table:
-        if first is None:
-            lines.append(f"{each_k:>6.2f}{'none':>6}")
-            continue
         each_gv, each = first
+        if isinstance(each[0], str):
+            lines.append(f"{each_k:>6.2f}  none, nearest Gv {each_gv}: "
+                         f"{each[0]} and {len(each) - 1} more")
+            continue
         lines.append(
             f"{each_k:>6.2f}{each_gv:>6.1f}"
             f"{1e6 * min(p.current for p in each):>9.2f}"
