@@ -293,7 +293,9 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        to 170 mV below saturation at V_OH with the knee set by M_P
        (doc/levels.rst, Section 4). The static bench gives a spread of
        1.71 % to 2.08 % for csl_inv_x1 and the spike bench at most 0.270 I
-       at six corner-temperatures (doc/quiet.rst).
+       at six corner-temperatures (doc/quiet.rst). The design procedure
+       reports both saturation voltages at every corner-temperature and
+       draws M_P as wide as the slice holds (doc/model.rst, Section 3).
      - covered
    * - C2
      - high
@@ -326,9 +328,12 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        takes C_CS from the drain on Y.
      - tests/test_stages.py against hand figures and the drawn strip
        (0.38 µm² on Y, 2.20 µm² on X); Magic's extraction gives 0.19 µm² on
-       each of M_C's fingers. The model test on the cascoded Gv 5 variant is
-       not written, and the junction alone is too small a C_CS (Q2).
-     - report covered, model open
+       each of M_C's fingers. zolin/model.py takes C_CS from the drain on Y
+       and the fitted junction (0.334 fF at tt and 27 °C, doc/model.rst,
+       Section 2). The check on the cascoded Gv 5 variant belongs to the Gv
+       study, which is not written, and the junction alone is too small a
+       C_CS (Q2).
+     - report and model covered, check open
    * - C5
      - medium
      - Every electrical row and the area goal sat in the unlocked
@@ -462,10 +467,13 @@ following faults.
      - The candidates are judged at the mean less 3.9 sample sigmas, and
        doc/levels.rst, Section 6, gives that bound for every row beside
        the specification's figure and says what it means. The design
-       procedure of the model module is not written.
+       procedure adds 0.040 V to the noise-margin limit, 3.9 sample sigmas
+       of a 10.3 mV sigma, and 0.025 V for the model's own error
+       (doc/model.rst, Section 3).
      - trial.py prints both bounds; the drawn x1 meets every row at 3.9
-       sample sigmas (NM_H 0.136 V at ss and -40 °C)
-     - covered for the levels rows
+       sample sigmas (NM_H 0.136 V at ss and -40 °C); tests/test_procedure.py
+       holds each rule of the procedure just inside and just past its bound
+     - covered
    * - D3
      - medium
      - csl_bias_ref is 69.6 µm wide and cannot sit between tap columns.
@@ -574,7 +582,9 @@ extracted cells.
        the supply side and C_EQ where the edge starts; with both from a
        small-signal run, rising edges agree within 0.76 to 0.91 and falling
        edges come out 1.5 to 1.9 times high (study/spike/results.rst).
-     - study/spike, the model of doc/model.rst (not written)
+     - study/spike; zolin/model.py computes (7) and (8) from any C_CS and
+       C_EQ, and its check against the extracted stage is part of the Gv
+       study, which is not written
      - open
    * - Q3
      - low

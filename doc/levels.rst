@@ -18,9 +18,9 @@ noise margins therefore rest on k and Gv, and the headroom of the current
 source on VDD − V_OH.
 
 The design values are read by the generator from
-``zolin/design_values.toml``, which is written by hand until the design
-procedure of the model module writes it. The values that set the levels
-are listed in the following table.
+``zolin/design_values.toml``, which the design procedure writes
+(Model of the x1 stage and its design, Section 3). The values that set the
+levels are listed in the following table.
 
 ========  ==================  ======================================
 quantity  value               drawn as

@@ -128,6 +128,21 @@ def test_missing_sweep_fails(tmp_path):
         params.read_columns(tmp_path / "body.txt", 3)
 
 
+@pytest.mark.parametrize("text, code", [
+    ("Error: no such model\n", 0),
+    ("wrdata: no such vector current\n", 0),
+    ("Note: Simulation executed from .control section\n", 1),
+])
+def test_failed_run_fails(text, code):
+    with pytest.raises(ParamsError):
+        params.check_log(text, code, "run")
+
+
+def test_clean_run_passes():
+    params.check_log("Note: Simulation executed from .control section\n", 0,
+                     "run")
+
+
 def test_deck_runs_on_one_thread_at_its_corner():
     deck = params.deck(params.devices()[0], "ss", 125)
     assert ".lib cornerMOSlv.lib mos_ss" in deck

@@ -5,6 +5,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -69,12 +70,6 @@ def devices(size=None):
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def _instance(device, drain, gate, source, bulk, extra=""):
-    model = f"sg13_lv_{device.kind}"
-    return (f"xm {drain} {gate} {source} {bulk} {model} w={device.width}u "
-            f"l={device.length}u ng=1 {extra}".rstrip())
-
 
 def junction_base(device):
     """Drain area and perimeter of one finger's shared drain strip."""
@@ -163,12 +158,22 @@ def run_one(folder, text):
     shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "run.sp").write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    with open(folder / "run.log", "w") as log:
+    # ngspice's progress lines on stderr carry no newline, so they are kept
+    # out of the log that the junction lines are read from
+    with open(folder / "run.log", "w") as log, \
+            open(folder / "run.err", "w") as err:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT, env=env)
-    text = (folder / "run.log").read_text()
-    if result.returncode or "rror" in text or "failed" in text:
-        raise ParamsError(f"ngspice failed in {folder}, see run.log")
+                                stdout=log, stderr=err, env=env)
+    check_log((folder / "run.log").read_text()
+              + (folder / "run.err").read_text(), result.returncode, folder)
+
+
+def check_log(text, returncode, folder):
+    """ngspice exits with 0 after a failed measurement or a missing vector."""
+    if returncode or re.search(r"error|failed|no such vector", text,
+                               re.IGNORECASE):
+        raise ParamsError(f"ngspice failed in {folder}, see run.log and "
+                          "run.err")
 
 
 # ------------------------------------------------------------------------------

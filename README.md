@@ -23,8 +23,9 @@ The template, the fill cells and the decoupling rule are described in
 doc/template.rst, the bias slice in doc/bias.rst, the levels and noise
 margins in doc/levels.rst, and the supply spike, the bias lines of a
 switching block and the static current in doc/quiet.rst. The generator
-takes its design values from zolin/design_values.toml, and the open items
-are listed in signoff/pending. The routed test block that uses every row
+takes its design values from zolin/design_values.toml, which the design
+procedure writes from the device parameters fitted to the kit's models
+(doc/model.rst), and the open items are listed in signoff/pending. The routed test block that uses every row
 cell is described in doc/block.rst.
 
 ## 2 Requirements
@@ -62,3 +63,10 @@ is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 on the pending list, and the library is not signed off. `make update-lef`
 copies the built LEF into lef/ after a layout change and writes the block's
 netlist and floorplan in flow/ again from it.
+
+`make params` fits the model's device parameters with ngspice and writes
+params/sg13g2_lv.toml, and `make design` runs the design procedure and
+writes zolin/design_values.toml. `make` rebuilds both into build/, where
+signoff compares them with the committed files. `python -m zolin.model
+build/signoff/zolin/spec/values.csv` compares the model with the levels
+bench of a signoff run.
