@@ -6,12 +6,12 @@ VENV    := .venv
 PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
-.PHONY: all setup gds lef report model params design test block signoff \
-        update-lef clean
+.PHONY: all setup gds gv lef report model params design gv-study test block \
+        signoff update-lef clean
 
 JOBS ?= 2
 
-all: gds lef report model
+all: gds gv lef report model
 
 # -- environment ---------------------------------------------------------------
 setup: $(STAMP)
@@ -29,6 +29,10 @@ gds: $(STAMP)
 lef: gds
 	$(PYTHON) -m zolin.build lef
 
+# Variants of the Gv study, with their LEF, apart from the library's cells
+gv: $(STAMP)
+	$(PYTHON) -m zolin.build gv
+
 report: $(STAMP)
 	$(PYTHON) -m zolin.build report
 
@@ -45,6 +49,13 @@ params: $(STAMP)
 
 design: $(STAMP)
 	$(PYTHON) -m zolin.procedure
+
+# -- Gv study ------------------------------------------------------------------
+gv-study: gds lef gv
+	signoff sim signoff/zolin_gv.toml gv -j $(JOBS)
+	$(PYTHON) -m zolin.gvstudy build/signoff/zolin_gv.sim.gv/spec/values.csv \
+	    --out doc --run "make gv-study at $$(git rev-parse --short HEAD)" \
+	    -j $(JOBS)
 
 # The committed LEF, and the block netlist and floorplan written from it, must
 # equal the built ones, which signoff compares.

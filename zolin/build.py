@@ -11,18 +11,18 @@ import gdstk
 from zolin import cells, lef, stages, template
 
 
-def write_gds(folder):
+def write_gds(folder, table=cells.LIBRARY):
     folder.mkdir(parents=True, exist_ok=True)
-    for name, entry in cells.LIBRARY.items():
+    for name, entry in table.items():
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(entry.draw(name))
         library.write_gds(str(folder / f"{name}.gds"))
         print(f"wrote {folder / name}.gds")
 
 
-def write_lef(gds_folder, folder):
+def write_lef(gds_folder, folder, table=cells.LIBRARY):
     folder.mkdir(parents=True, exist_ok=True)
-    for name, entry in cells.LIBRARY.items():
+    for name, entry in table.items():
         cell = lef.read_gds(gds_folder / f"{name}.gds", name)
         (folder / f"{name}.lef").write_text(lef.cell_lef(cell, entry.symmetry))
         print(f"wrote {folder / name}.lef")
@@ -55,13 +55,17 @@ def report():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zolin.build")
-    parser.add_argument("view", choices=("gds", "lef", "report"))
+    parser.add_argument("view", choices=("gds", "gv", "lef", "report"))
     parser.add_argument("--gds", default="build/gds", type=Path)
     parser.add_argument("--out", type=Path)
     args = parser.parse_args(argv)
     template.check()
     if args.view == "gds":
         write_gds(args.out or args.gds)
+    elif args.view == "gv":
+        folder = args.out or Path("build/gds_gv")
+        write_gds(folder, cells.GV_VARIANTS)
+        write_lef(folder, folder, cells.GV_VARIANTS)
     elif args.view == "lef":
         write_lef(args.gds, args.out or Path("build/lef"))
     else:

@@ -25,3 +25,20 @@ LIBRARY = {
     "csl_fill_4":   Entry(partial(fill.csl_fill, sites=4), "X Y"),
     "csl_fill_8":   Entry(partial(fill.csl_fill, sites=8), "X Y"),
 }
+
+# Gv study: the reference's single M_P and the library's cascoded source,
+# M_L as in the library and M_D's length set by Gv
+GAINS = (2, 3, 4, 5, 6)
+
+
+def gv_name(gain, source):
+    suffix = "" if source == stages.SINGLE else f"_{source}"
+    return f"csl_inv_gv{gain}{suffix}"
+
+
+GV_VARIANTS = {
+    gv_name(gain, source): Entry(
+        partial(stages.csl_inv,
+                size=stages.StageSize(gv=float(gain), source=source)), "X Y")
+    for source in (stages.SINGLE, stages.CASCODE) for gain in GAINS
+}

@@ -454,10 +454,8 @@ def load(path=TABLE):
 # Command line
 # ------------------------------------------------------------------------------
 
-def build(out, jobs):
-    jobs_list = [(corner, temp, device) for corner in CORNERS
-                 for temp in TEMPS for device in devices()]
-
+def fit_all(jobs_list, out, jobs):
+    """Fits of (corner, temp, device) jobs, each run in its own folder."""
     def one(job):
         corner, temp, device = job
         folder = out / "run" / f"{corner}_{temp}_{device.name}"
@@ -466,7 +464,13 @@ def build(out, jobs):
                                                        CORNERS[corner])
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(one, jobs_list))
+        return list(pool.map(one, jobs_list))
+
+
+def build(out, jobs):
+    jobs_list = [(corner, temp, device) for corner in CORNERS
+                 for temp in TEMPS for device in devices()]
+    results = fit_all(jobs_list, out, jobs)
     for (corner, temp, name), values in results:
         line_text = (f"{corner} {temp:>4} C {name}: vt {values['vt']:.4f} V, "
                      f"n {values['n']:.3f}, kp {values['kp_ua']:.1f} uA/V2, "
