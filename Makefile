@@ -52,10 +52,12 @@ design: $(STAMP)
 
 # -- Gv study ------------------------------------------------------------------
 gv-study: gds lef gv
-	signoff sim signoff/zolin_gv.toml gv -j $(JOBS)
-	$(PYTHON) -m zolin.gvstudy build/signoff/zolin_gv.sim.gv/spec/values.csv \
-	    --out doc --run "make gv-study at $$(git rev-parse --short HEAD)" \
-	    -j $(JOBS)
+	signoff sim signoff/zolin_gv.toml gv_levels -j $(JOBS)
+	signoff sim signoff/zolin_gv.toml delay -j $(JOBS)
+	$(PYTHON) -m zolin.gvstudy \
+	    build/signoff/zolin_gv.sim.gv_levels/spec/values.csv \
+	    build/signoff/zolin_gv.sim.delay/spec/values.csv --out doc \
+	    --run "make gv-study at $$(git rev-parse --short HEAD)" -j $(JOBS)
 
 # The committed LEF, and the block netlist and floorplan written from it, must
 # equal the built ones, which signoff compares.

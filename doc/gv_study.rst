@@ -33,42 +33,52 @@ csl_inv_x1. Every variant has hand-written CDL and is checked by
 ``signoff run signoff/zolin_gv.toml`` for DRC, LVS and extraction, between
 csl_tap cells as a row cell of the library's template.
 
-2 Testbench
-===========
+2 Testbenches
+=============
 
-``benches/gv.sp`` holds the ten extracted variants, two extracted
-``csl_bias_ref`` slices and the kit's ``sg13g2_inv_1`` from its own
-extracted netlist. Every variant mirrors VBP from the same bias slice, so
-each carries about the same current I while its V_OH moves with Gv, as in
-the reference's sweep.
+Two decks hold the ten extracted variants, two extracted ``csl_bias_ref``
+slices and, in the second, csl_inv_x1 and the kit's ``sg13g2_inv_1`` from
+its own extracted netlist. Every stage mirrors VBP from the same bias
+slice, so each carries about the same current I while its V_OH moves with
+Gv, as in the reference's sweep. Every stage under test is loaded with the
+rated load of an x1 output, four x1 inputs and 2 fF.
+
+``benches/gv_levels.sp`` sweeps the input of every variant at once and
+gives the levels as Table I defines them. Its input is a source, not a
+driving stage, and V_OL is read with the input at the same variant's
+V_OH, so the figures differ from the library's levels bench, whose input
+comes through two x1 stages.
+
+``benches/delay.sp`` drives every stage from an input step and gives the
+reference's step delays and spikes. The step is a tanh between 0.08 V and
+0.72·VDD, 10 % to 90 % in 1 ps, rising at 1 ns and falling at 6 ns. Each
+stage has its own supply, and its VBP and VBC follow that supply through
+unity-gain sources, as in the spike bench. The spike window opens 10 ps
+after the step's midpoint, because the step's own coupling into the supply
+scales with its slope and is no part of the reference's spike. The kit
+inverter is driven through a second sg13g2_inv_1 from a full-swing step,
+so that it sees an edge that a kit cell gives, and its peaks on the
+rising and on the falling output are given in the I of csl_inv_x1.
 
 ==================  ===========================================================
 figure              definition
 ==================  ===========================================================
-``voh``             output of a swept copy with its input at 0 V
-``current``         supply current of that copy, in µA
-``vol``             output of the swept copy with its input at the same
-                    variant's V_OH
+``voh``             output with the input at 0 V
+``current``         supply current with the input at 0 V, in µA
+``vol``             output with the input at the same variant's V_OH
 ``vil``, ``vih``    first and second input at which the gain is -1
 ``vth``             input at which the output equals the input
 ``nm_h``, ``nm_l``  V_OH − V_IH and V_IL − V_OL
 ``cload_ff``        capacitance on Y at 1 GHz, mean of the V_OH and V_OL
                     states, load included
-``tau_f_ps``        from a rising input step to the output falling to V_TH
-``tau_r_ps``        from a falling input step to the output rising to V_TH
-``i_max_rise_in``   I'_MAX / I, largest supply current excursion after a
-                    rising input step
-``i_max_fall_in``   I''_MAX / I, the same after a falling input step
+``tau_f_ps``        from the rising step's midpoint to the output falling
+                    to the stage's V_TH
+``tau_r_ps``        from the falling step's midpoint to the output rising
+                    to the stage's V_TH
+``i_max_rise_in``   I'_MAX / I, largest supply current excursion after the
+                    rising step
+``i_max_fall_in``   I''_MAX / I, the same after the falling step
 ==================  ===========================================================
-
-The input step is a tanh between 0.08 V and 0.72·VDD, 10 % to 90 % in
-1 ps, and the load of every variant is the rated load of an x1 output, four
-x1 inputs and 2 fF. The spike window opens 10 ps after the step's
-midpoint, because the step's own coupling into the supply scales with its
-slope and is no part of the reference's spike. The kit inverter is driven
-through a second sg13g2_inv_1 from a full-swing step, so that it sees an
-edge that a kit cell gives, and its peaks on the rising and on the falling
-output are given in the I of csl_inv_gv5_cascode.
 
 3 Tolerances
 ============
@@ -92,7 +102,7 @@ I'_MAX         ratio 0.67 to 1.5   C_CS from the drawn drain on Y and the
 I''_MAX        ratio 0.67 to 1.5   as I'_MAX
 =============  ==================  ==========================================
 
-These tolerances were written before the study's comparison was first run.
-The bench itself had been run once before them at tt, to find a
-numerical ringing of the spike figures that ``option method=gear`` removes;
-its figures were not compared with the model.
+These tolerances were written before the study's comparison was first run
+(commit 614643e). The step deck had been run before them at tt, and its
+spikes had shown a numerical ringing that ``option method=gear`` removes;
+those figures were not compared with the model.

@@ -20,7 +20,8 @@ QUANTITIES = LEVELS + DYNAMIC
 FIGURES = ("voh", "current", "vol", "vil", "vih", "vth", "nm_h", "nm_l",
            "cload_ff", "tau_f_ps", "tau_r_ps", "i_max_rise_in",
            "i_max_fall_in")
-KIT = ("kit_i_max_rise_out", "kit_i_max_fall_out")
+KIT = ("kit_i_max_rise_out", "kit_i_max_fall_out", "x1_tau_f_ps",
+       "x1_tau_r_ps", "x1_i_max_rise_in", "x1_i_max_fall_in")
 
 # Written in doc/gv_study.rst, Section 3, before the first comparison: an
 # absolute error in V for the levels, a ratio of model to simulation for
@@ -47,10 +48,24 @@ def variants():
 # Inputs
 # ------------------------------------------------------------------------------
 
-def read_values(path):
-    """Figures by (name, corner, temp) from a values.csv of signoff."""
+def read_values(*paths):
+    """Figures by (name, corner, temp) from values.csv files of signoff."""
     wanted = {f"{prefix}_{figure}" for prefix, _, _ in variants()
               for figure in FIGURES} | set(KIT)
+    found = {}
+    for path in paths:
+        _read_one(path, wanted, found)
+    missing = [(name, corner, temp) for name in sorted(wanted)
+               for corner, temp in POINTS
+               if (name, corner, temp) not in found]
+    if missing:
+        raise ModelError(f"{', '.join(map(str, paths))}: no {missing[0][0]} "
+                         f"at {missing[0][1]} temp={missing[0][2]}, and "
+                         f"{len(missing) - 1} more missing")
+    return found
+
+
+def _read_one(path, wanted, found):
     try:
         with open(path, newline="") as handle:
             rows = list(csv.reader(handle))
@@ -58,7 +73,6 @@ def read_values(path):
         raise ModelError(f"{path}: {error}") from None
     if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
         raise ModelError(f"{path}: not a values.csv of signoff")
-    found = {}
     for number, row in enumerate(rows[1:], 2):
         if len(row) != 5:
             raise ModelError(f"{path}:{number}: {len(row)} fields")
@@ -78,14 +92,6 @@ def read_values(path):
         if key in found:
             raise ModelError(f"{path}:{number}: {name} at {where} twice")
         found[key] = number_value
-    missing = [(name, corner, temp) for name in sorted(wanted)
-               for corner, temp in POINTS
-               if (name, corner, temp) not in found]
-    if missing:
-        raise ModelError(f"{path}: no {missing[0][0]} at {missing[0][1]} "
-                         f"temp={missing[0][2]}, and {len(missing) - 1} "
-                         "more missing")
-    return found
 
 
 def diode_fits(out, jobs):
@@ -277,15 +283,19 @@ def tables(table, values, run):
     lines += _rst_table(header, rows)
 
     lines += ["The kit's sg13g2_inv_1 at the same load gives the following "
-              "peaks, in the I of csl_inv_gv5_cascode.", ""]
+              "peaks, in the I of csl_inv_x1, beside csl_inv_x1's own step "
+              "figures (ps and I).", ""]
     rows = [[f"{corner} {temp}",
              f"{values[('kit_i_max_rise_out', corner, temp)]:.2f}",
              f"{values[('kit_i_max_fall_out', corner, temp)]:.2f}",
-             f"{values[('gv5_cascode_i_max_rise_in', corner, temp)]:.2f}",
-             f"{values[('gv5_cascode_i_max_fall_in', corner, temp)]:.2f}"]
+             f"{values[('x1_i_max_rise_in', corner, temp)]:.3f}",
+             f"{values[('x1_i_max_fall_in', corner, temp)]:.3f}",
+             f"{values[('x1_tau_f_ps', corner, temp)]:.0f}",
+             f"{values[('x1_tau_r_ps', corner, temp)]:.0f}"]
             for corner, temp in POINTS]
-    lines += _rst_table(["corner", "kit rising out", "kit falling out",
-                         "x1 rising in", "x1 falling in"], rows)
+    lines += _rst_table(["corner", "kit, rising out", "kit, falling out",
+                         "x1 I'_MAX", "x1 I''_MAX", "x1 τ_F", "x1 τ_R"],
+                        rows)
     return "\n".join(lines)
 
 
@@ -404,7 +414,8 @@ def plots(table):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m zolin.gvstudy")
-    parser.add_argument("values", help="spec/values.csv of a gv run")
+    parser.add_argument("values", nargs="+",
+                        help="spec/values.csv of the runs of zolin_gv.toml")
     parser.add_argument("--run", default="an unnamed run",
                         help="the run that the tables name")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gvstudy")
@@ -412,7 +423,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args(argv)
     try:
-        values = read_values(options.values)
+        values = read_values(*options.values)
         fitted = params.load(options.params)
         diodes = diode_fits(options.out / "params", options.jobs)
         table = compare(values, fitted, diodes)

@@ -1,16 +1,15 @@
-gv: levels, step delays and step spikes of the Gv study's variants
+delay: step delays and step spikes of x1 and the Gv study's variants
 * ------------------------------------------------------------------------------
-* gv.sp    Gv study: levels, delays and spikes of each variant
+* delay.sp    step delays and spikes of x1 and each variant
 * ------------------------------------------------------------------------------
 
 .param low  = 0.08
 .param high = {0.72 * vdd}
-.param hold = 0
 
 * ------------------------------------------------------------------------------
 * Supply and bias
 * ------------------------------------------------------------------------------
-* The variants under test follow xbias, on which nothing switches; their
+* The stages under test follow xbias, on which nothing switches; their
 * loads and the swept copies share a second bias slice with a row's taps.
 vdd   vdd 0 {vdd}
 xbias vdd 0 vbp vbc csl_bias_ref
@@ -23,20 +22,31 @@ xtap4 vdd 0 vbp_line vbc_line csl_tap
 * ------------------------------------------------------------------------------
 * Steps
 * ------------------------------------------------------------------------------
-* A tanh, 10-90 % in 1 ps, rising at 1 ns and falling at 6 ns; hold = 1
-* keeps it high for the operating point of the output-low state.
+* A tanh between the CSL levels, 10-90 % in 1 ps, rising at 1 ns and falling
+* at 6 ns, and the same between the rails for the kit inverter.
 .param tau = {1p / 2.197}
-bstep step 0 v = {low} + ({high} - {low}) * max(hold, 0.5 * (tanh((time - 1n) / {tau}) - tanh((time - 6n) / {tau})))
-bkit  kit  0 v = {vdd} * max(hold, 0.5 * (tanh((time - 1n) / {tau}) - tanh((time - 6n) / {tau})))
+bstep step 0 v = {low} + ({high} - {low}) * 0.5 * (tanh((time - 1n) / {tau}) - tanh((time - 6n) / {tau}))
+bkit  kit  0 v = {vdd} * 0.5 * (tanh((time - 1n) / {tau}) - tanh((time - 6n) / {tau}))
 vsweep a 0 0
 
 * ------------------------------------------------------------------------------
-* Variants on the step, each on its own supply, rated load
+* Stages on the step, each on its own supply, rated load
 * ------------------------------------------------------------------------------
-* VBP and VBC follow each variant's own supply through unity-gain sources,
-* so that the gate-drain currents of its PMOS return through the measured
+* VBP and VBC follow each stage's own supply through unity-gain sources, so
+* that the gate-drain currents of its PMOS return through the measured
 * supply as they would through the line decoupling. The load is four x1
-* inputs and 2 fF.
+* inputs and 2 fF. A swept copy of each gives its V_TH.
+
+vdut_x1 d_x1 0 {vdd}
+ep_x1   d_x1 p_x1 vdd vbp 1
+ec_x1   d_x1 c_x1 vdd vbc 1
+xdut_x1 step y_x1 d_x1 0 p_x1 c_x1 csl_inv_x1
+xl1_x1  y_x1 z1_x1 vdd 0 vbp_line vbc_line csl_inv_x1
+xl2_x1  y_x1 z2_x1 vdd 0 vbp_line vbc_line csl_inv_x1
+xl3_x1  y_x1 z3_x1 vdd 0 vbp_line vbc_line csl_inv_x1
+xl4_x1  y_x1 z4_x1 vdd 0 vbp_line vbc_line csl_inv_x1
+cw_x1   y_x1 0 2f
+xs_x1   a ys_x1 vdd 0 vbp_line vbc_line csl_inv_x1
 
 vdut_gv2 d_gv2 0 {vdd}
 ep_gv2   d_gv2 p_gv2 vdd vbp 1
@@ -47,7 +57,7 @@ xl2_gv2  y_gv2 z2_gv2 vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv2  y_gv2 z3_gv2 vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv2  y_gv2 z4_gv2 vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv2   y_gv2 0 2f
-iac_gv2  0 y_gv2 dc 0 ac 0
+xs_gv2   a ys_gv2 vdd 0 vbp_line vbc_line csl_inv_gv2
 
 vdut_gv3 d_gv3 0 {vdd}
 ep_gv3   d_gv3 p_gv3 vdd vbp 1
@@ -58,7 +68,7 @@ xl2_gv3  y_gv3 z2_gv3 vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv3  y_gv3 z3_gv3 vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv3  y_gv3 z4_gv3 vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv3   y_gv3 0 2f
-iac_gv3  0 y_gv3 dc 0 ac 0
+xs_gv3   a ys_gv3 vdd 0 vbp_line vbc_line csl_inv_gv3
 
 vdut_gv4 d_gv4 0 {vdd}
 ep_gv4   d_gv4 p_gv4 vdd vbp 1
@@ -69,7 +79,7 @@ xl2_gv4  y_gv4 z2_gv4 vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv4  y_gv4 z3_gv4 vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv4  y_gv4 z4_gv4 vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv4   y_gv4 0 2f
-iac_gv4  0 y_gv4 dc 0 ac 0
+xs_gv4   a ys_gv4 vdd 0 vbp_line vbc_line csl_inv_gv4
 
 vdut_gv5 d_gv5 0 {vdd}
 ep_gv5   d_gv5 p_gv5 vdd vbp 1
@@ -80,7 +90,7 @@ xl2_gv5  y_gv5 z2_gv5 vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv5  y_gv5 z3_gv5 vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv5  y_gv5 z4_gv5 vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv5   y_gv5 0 2f
-iac_gv5  0 y_gv5 dc 0 ac 0
+xs_gv5   a ys_gv5 vdd 0 vbp_line vbc_line csl_inv_gv5
 
 vdut_gv6 d_gv6 0 {vdd}
 ep_gv6   d_gv6 p_gv6 vdd vbp 1
@@ -91,7 +101,7 @@ xl2_gv6  y_gv6 z2_gv6 vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv6  y_gv6 z3_gv6 vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv6  y_gv6 z4_gv6 vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv6   y_gv6 0 2f
-iac_gv6  0 y_gv6 dc 0 ac 0
+xs_gv6   a ys_gv6 vdd 0 vbp_line vbc_line csl_inv_gv6
 
 vdut_gv2_cascode d_gv2_cascode 0 {vdd}
 ep_gv2_cascode   d_gv2_cascode p_gv2_cascode vdd vbp 1
@@ -102,7 +112,7 @@ xl2_gv2_cascode  y_gv2_cascode z2_gv2_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv2_cascode  y_gv2_cascode z3_gv2_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv2_cascode  y_gv2_cascode z4_gv2_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv2_cascode   y_gv2_cascode 0 2f
-iac_gv2_cascode  0 y_gv2_cascode dc 0 ac 0
+xs_gv2_cascode   a ys_gv2_cascode vdd 0 vbp_line vbc_line csl_inv_gv2_cascode
 
 vdut_gv3_cascode d_gv3_cascode 0 {vdd}
 ep_gv3_cascode   d_gv3_cascode p_gv3_cascode vdd vbp 1
@@ -113,7 +123,7 @@ xl2_gv3_cascode  y_gv3_cascode z2_gv3_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv3_cascode  y_gv3_cascode z3_gv3_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv3_cascode  y_gv3_cascode z4_gv3_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv3_cascode   y_gv3_cascode 0 2f
-iac_gv3_cascode  0 y_gv3_cascode dc 0 ac 0
+xs_gv3_cascode   a ys_gv3_cascode vdd 0 vbp_line vbc_line csl_inv_gv3_cascode
 
 vdut_gv4_cascode d_gv4_cascode 0 {vdd}
 ep_gv4_cascode   d_gv4_cascode p_gv4_cascode vdd vbp 1
@@ -124,7 +134,7 @@ xl2_gv4_cascode  y_gv4_cascode z2_gv4_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv4_cascode  y_gv4_cascode z3_gv4_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv4_cascode  y_gv4_cascode z4_gv4_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv4_cascode   y_gv4_cascode 0 2f
-iac_gv4_cascode  0 y_gv4_cascode dc 0 ac 0
+xs_gv4_cascode   a ys_gv4_cascode vdd 0 vbp_line vbc_line csl_inv_gv4_cascode
 
 vdut_gv5_cascode d_gv5_cascode 0 {vdd}
 ep_gv5_cascode   d_gv5_cascode p_gv5_cascode vdd vbp 1
@@ -135,7 +145,7 @@ xl2_gv5_cascode  y_gv5_cascode z2_gv5_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv5_cascode  y_gv5_cascode z3_gv5_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv5_cascode  y_gv5_cascode z4_gv5_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv5_cascode   y_gv5_cascode 0 2f
-iac_gv5_cascode  0 y_gv5_cascode dc 0 ac 0
+xs_gv5_cascode   a ys_gv5_cascode vdd 0 vbp_line vbc_line csl_inv_gv5_cascode
 
 vdut_gv6_cascode d_gv6_cascode 0 {vdd}
 ep_gv6_cascode   d_gv6_cascode p_gv6_cascode vdd vbp 1
@@ -146,7 +156,7 @@ xl2_gv6_cascode  y_gv6_cascode z2_gv6_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl3_gv6_cascode  y_gv6_cascode z3_gv6_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_gv6_cascode  y_gv6_cascode z4_gv6_cascode vdd 0 vbp_line vbc_line csl_inv_x1
 cw_gv6_cascode   y_gv6_cascode 0 2f
-iac_gv6_cascode  0 y_gv6_cascode dc 0 ac 0
+xs_gv6_cascode   a ys_gv6_cascode vdd 0 vbp_line vbc_line csl_inv_gv6_cascode
 
 * ------------------------------------------------------------------------------
 * sg13g2_inv_1 driven by sg13g2_inv_1 from a full-swing step, the same load
@@ -160,397 +170,77 @@ xl3_kit  y_kit z3_kit vdd 0 vbp_line vbc_line csl_inv_x1
 xl4_kit  y_kit z4_kit vdd 0 vbp_line vbc_line csl_inv_x1
 cw_kit   y_kit 0 2f
 
-* ------------------------------------------------------------------------------
-* Swept copies for the transfer curves
-* ------------------------------------------------------------------------------
-vs_gv2 ds_gv2 0 {vdd}
-xs_gv2 a ys_gv2 ds_gv2 0 vbp_line vbc_line csl_inv_gv2
-vs_gv3 ds_gv3 0 {vdd}
-xs_gv3 a ys_gv3 ds_gv3 0 vbp_line vbc_line csl_inv_gv3
-vs_gv4 ds_gv4 0 {vdd}
-xs_gv4 a ys_gv4 ds_gv4 0 vbp_line vbc_line csl_inv_gv4
-vs_gv5 ds_gv5 0 {vdd}
-xs_gv5 a ys_gv5 ds_gv5 0 vbp_line vbc_line csl_inv_gv5
-vs_gv6 ds_gv6 0 {vdd}
-xs_gv6 a ys_gv6 ds_gv6 0 vbp_line vbc_line csl_inv_gv6
-vs_gv2_cascode ds_gv2_cascode 0 {vdd}
-xs_gv2_cascode a ys_gv2_cascode ds_gv2_cascode 0 vbp_line vbc_line csl_inv_gv2_cascode
-vs_gv3_cascode ds_gv3_cascode 0 {vdd}
-xs_gv3_cascode a ys_gv3_cascode ds_gv3_cascode 0 vbp_line vbc_line csl_inv_gv3_cascode
-vs_gv4_cascode ds_gv4_cascode 0 {vdd}
-xs_gv4_cascode a ys_gv4_cascode ds_gv4_cascode 0 vbp_line vbc_line csl_inv_gv4_cascode
-vs_gv5_cascode ds_gv5_cascode 0 {vdd}
-xs_gv5_cascode a ys_gv5_cascode ds_gv5_cascode 0 vbp_line vbc_line csl_inv_gv5_cascode
-vs_gv6_cascode ds_gv6_cascode 0 {vdd}
-xs_gv6_cascode a ys_gv6_cascode ds_gv6_cascode 0 vbp_line vbc_line csl_inv_gv6_cascode
-
 .control
 set num_threads = 1
 set numdgt = 6
 option noinit
-option method=gear
 
 * ------------------------------------------------------------------------------
-* Levels and current, input low
+* V_TH of each stage
 * ------------------------------------------------------------------------------
 op
-set voh_gv2 = $&v(ys_gv2)
-let ua_gv2 = -1e6 * i(vs_gv2)
-echo "gv2_voh = $voh_gv2"
-echo "gv2_current = $&ua_gv2"
-set voh_gv3 = $&v(ys_gv3)
-let ua_gv3 = -1e6 * i(vs_gv3)
-echo "gv3_voh = $voh_gv3"
-echo "gv3_current = $&ua_gv3"
-set voh_gv4 = $&v(ys_gv4)
-let ua_gv4 = -1e6 * i(vs_gv4)
-echo "gv4_voh = $voh_gv4"
-echo "gv4_current = $&ua_gv4"
-set voh_gv5 = $&v(ys_gv5)
-let ua_gv5 = -1e6 * i(vs_gv5)
-echo "gv5_voh = $voh_gv5"
-echo "gv5_current = $&ua_gv5"
-set voh_gv6 = $&v(ys_gv6)
-let ua_gv6 = -1e6 * i(vs_gv6)
-echo "gv6_voh = $voh_gv6"
-echo "gv6_current = $&ua_gv6"
-set voh_gv2_cascode = $&v(ys_gv2_cascode)
-let ua_gv2_cascode = -1e6 * i(vs_gv2_cascode)
-echo "gv2_cascode_voh = $voh_gv2_cascode"
-echo "gv2_cascode_current = $&ua_gv2_cascode"
-set voh_gv3_cascode = $&v(ys_gv3_cascode)
-let ua_gv3_cascode = -1e6 * i(vs_gv3_cascode)
-echo "gv3_cascode_voh = $voh_gv3_cascode"
-echo "gv3_cascode_current = $&ua_gv3_cascode"
-set voh_gv4_cascode = $&v(ys_gv4_cascode)
-let ua_gv4_cascode = -1e6 * i(vs_gv4_cascode)
-echo "gv4_cascode_voh = $voh_gv4_cascode"
-echo "gv4_cascode_current = $&ua_gv4_cascode"
-set voh_gv5_cascode = $&v(ys_gv5_cascode)
-let ua_gv5_cascode = -1e6 * i(vs_gv5_cascode)
-echo "gv5_cascode_voh = $voh_gv5_cascode"
-echo "gv5_cascode_current = $&ua_gv5_cascode"
-set voh_gv6_cascode = $&v(ys_gv6_cascode)
-let ua_gv6_cascode = -1e6 * i(vs_gv6_cascode)
-echo "gv6_cascode_voh = $voh_gv6_cascode"
-echo "gv6_cascode_current = $&ua_gv6_cascode"
-
-* ------------------------------------------------------------------------------
-* Transfer curves: V_OL at the variant's own V_OH, unity-gain points, V_TH
-* ------------------------------------------------------------------------------
-* A curve whose gain never reaches -1 has no V_IL or V_IH, and the run
-* fails on the missing measure.
-dc vsweep 0 $&v(vdd) 1m
-let gain_gv2 = deriv(v(ys_gv2))
+set supply = $&v(vdd)
+dc vsweep 0 $supply 1m
+let above_x1 = v(ys_x1) - v(a)
+meas dc vth_x1 find v(a) when above_x1 = 0 fall = 1
+set vth_x1 = $&vth_x1
 let above_gv2 = v(ys_gv2) - v(a)
-meas dc vol_gv2 find v(ys_gv2) at = $voh_gv2
-meas dc vil_gv2 find v(a) when gain_gv2 = -1 fall = 1
-meas dc vih_gv2 find v(a) when gain_gv2 = -1 rise = 1
 meas dc vth_gv2 find v(a) when above_gv2 = 0 fall = 1
-let nm_h_gv2 = $voh_gv2 - vih_gv2
 set vth_gv2 = $&vth_gv2
-let nm_l_gv2 = vil_gv2 - vol_gv2
-echo "gv2_vol = $&vol_gv2"
-echo "gv2_vil = $&vil_gv2"
-echo "gv2_vih = $&vih_gv2"
-echo "gv2_vth = $&vth_gv2"
-echo "gv2_nm_h = $&nm_h_gv2"
-echo "gv2_nm_l = $&nm_l_gv2"
-let gain_gv3 = deriv(v(ys_gv3))
 let above_gv3 = v(ys_gv3) - v(a)
-meas dc vol_gv3 find v(ys_gv3) at = $voh_gv3
-meas dc vil_gv3 find v(a) when gain_gv3 = -1 fall = 1
-meas dc vih_gv3 find v(a) when gain_gv3 = -1 rise = 1
 meas dc vth_gv3 find v(a) when above_gv3 = 0 fall = 1
-let nm_h_gv3 = $voh_gv3 - vih_gv3
 set vth_gv3 = $&vth_gv3
-let nm_l_gv3 = vil_gv3 - vol_gv3
-echo "gv3_vol = $&vol_gv3"
-echo "gv3_vil = $&vil_gv3"
-echo "gv3_vih = $&vih_gv3"
-echo "gv3_vth = $&vth_gv3"
-echo "gv3_nm_h = $&nm_h_gv3"
-echo "gv3_nm_l = $&nm_l_gv3"
-let gain_gv4 = deriv(v(ys_gv4))
 let above_gv4 = v(ys_gv4) - v(a)
-meas dc vol_gv4 find v(ys_gv4) at = $voh_gv4
-meas dc vil_gv4 find v(a) when gain_gv4 = -1 fall = 1
-meas dc vih_gv4 find v(a) when gain_gv4 = -1 rise = 1
 meas dc vth_gv4 find v(a) when above_gv4 = 0 fall = 1
-let nm_h_gv4 = $voh_gv4 - vih_gv4
 set vth_gv4 = $&vth_gv4
-let nm_l_gv4 = vil_gv4 - vol_gv4
-echo "gv4_vol = $&vol_gv4"
-echo "gv4_vil = $&vil_gv4"
-echo "gv4_vih = $&vih_gv4"
-echo "gv4_vth = $&vth_gv4"
-echo "gv4_nm_h = $&nm_h_gv4"
-echo "gv4_nm_l = $&nm_l_gv4"
-let gain_gv5 = deriv(v(ys_gv5))
 let above_gv5 = v(ys_gv5) - v(a)
-meas dc vol_gv5 find v(ys_gv5) at = $voh_gv5
-meas dc vil_gv5 find v(a) when gain_gv5 = -1 fall = 1
-meas dc vih_gv5 find v(a) when gain_gv5 = -1 rise = 1
 meas dc vth_gv5 find v(a) when above_gv5 = 0 fall = 1
-let nm_h_gv5 = $voh_gv5 - vih_gv5
 set vth_gv5 = $&vth_gv5
-let nm_l_gv5 = vil_gv5 - vol_gv5
-echo "gv5_vol = $&vol_gv5"
-echo "gv5_vil = $&vil_gv5"
-echo "gv5_vih = $&vih_gv5"
-echo "gv5_vth = $&vth_gv5"
-echo "gv5_nm_h = $&nm_h_gv5"
-echo "gv5_nm_l = $&nm_l_gv5"
-let gain_gv6 = deriv(v(ys_gv6))
 let above_gv6 = v(ys_gv6) - v(a)
-meas dc vol_gv6 find v(ys_gv6) at = $voh_gv6
-meas dc vil_gv6 find v(a) when gain_gv6 = -1 fall = 1
-meas dc vih_gv6 find v(a) when gain_gv6 = -1 rise = 1
 meas dc vth_gv6 find v(a) when above_gv6 = 0 fall = 1
-let nm_h_gv6 = $voh_gv6 - vih_gv6
 set vth_gv6 = $&vth_gv6
-let nm_l_gv6 = vil_gv6 - vol_gv6
-echo "gv6_vol = $&vol_gv6"
-echo "gv6_vil = $&vil_gv6"
-echo "gv6_vih = $&vih_gv6"
-echo "gv6_vth = $&vth_gv6"
-echo "gv6_nm_h = $&nm_h_gv6"
-echo "gv6_nm_l = $&nm_l_gv6"
-let gain_gv2_cascode = deriv(v(ys_gv2_cascode))
 let above_gv2_cascode = v(ys_gv2_cascode) - v(a)
-meas dc vol_gv2_cascode find v(ys_gv2_cascode) at = $voh_gv2_cascode
-meas dc vil_gv2_cascode find v(a) when gain_gv2_cascode = -1 fall = 1
-meas dc vih_gv2_cascode find v(a) when gain_gv2_cascode = -1 rise = 1
 meas dc vth_gv2_cascode find v(a) when above_gv2_cascode = 0 fall = 1
-let nm_h_gv2_cascode = $voh_gv2_cascode - vih_gv2_cascode
 set vth_gv2_cascode = $&vth_gv2_cascode
-let nm_l_gv2_cascode = vil_gv2_cascode - vol_gv2_cascode
-echo "gv2_cascode_vol = $&vol_gv2_cascode"
-echo "gv2_cascode_vil = $&vil_gv2_cascode"
-echo "gv2_cascode_vih = $&vih_gv2_cascode"
-echo "gv2_cascode_vth = $&vth_gv2_cascode"
-echo "gv2_cascode_nm_h = $&nm_h_gv2_cascode"
-echo "gv2_cascode_nm_l = $&nm_l_gv2_cascode"
-let gain_gv3_cascode = deriv(v(ys_gv3_cascode))
 let above_gv3_cascode = v(ys_gv3_cascode) - v(a)
-meas dc vol_gv3_cascode find v(ys_gv3_cascode) at = $voh_gv3_cascode
-meas dc vil_gv3_cascode find v(a) when gain_gv3_cascode = -1 fall = 1
-meas dc vih_gv3_cascode find v(a) when gain_gv3_cascode = -1 rise = 1
 meas dc vth_gv3_cascode find v(a) when above_gv3_cascode = 0 fall = 1
-let nm_h_gv3_cascode = $voh_gv3_cascode - vih_gv3_cascode
 set vth_gv3_cascode = $&vth_gv3_cascode
-let nm_l_gv3_cascode = vil_gv3_cascode - vol_gv3_cascode
-echo "gv3_cascode_vol = $&vol_gv3_cascode"
-echo "gv3_cascode_vil = $&vil_gv3_cascode"
-echo "gv3_cascode_vih = $&vih_gv3_cascode"
-echo "gv3_cascode_vth = $&vth_gv3_cascode"
-echo "gv3_cascode_nm_h = $&nm_h_gv3_cascode"
-echo "gv3_cascode_nm_l = $&nm_l_gv3_cascode"
-let gain_gv4_cascode = deriv(v(ys_gv4_cascode))
 let above_gv4_cascode = v(ys_gv4_cascode) - v(a)
-meas dc vol_gv4_cascode find v(ys_gv4_cascode) at = $voh_gv4_cascode
-meas dc vil_gv4_cascode find v(a) when gain_gv4_cascode = -1 fall = 1
-meas dc vih_gv4_cascode find v(a) when gain_gv4_cascode = -1 rise = 1
 meas dc vth_gv4_cascode find v(a) when above_gv4_cascode = 0 fall = 1
-let nm_h_gv4_cascode = $voh_gv4_cascode - vih_gv4_cascode
 set vth_gv4_cascode = $&vth_gv4_cascode
-let nm_l_gv4_cascode = vil_gv4_cascode - vol_gv4_cascode
-echo "gv4_cascode_vol = $&vol_gv4_cascode"
-echo "gv4_cascode_vil = $&vil_gv4_cascode"
-echo "gv4_cascode_vih = $&vih_gv4_cascode"
-echo "gv4_cascode_vth = $&vth_gv4_cascode"
-echo "gv4_cascode_nm_h = $&nm_h_gv4_cascode"
-echo "gv4_cascode_nm_l = $&nm_l_gv4_cascode"
-let gain_gv5_cascode = deriv(v(ys_gv5_cascode))
 let above_gv5_cascode = v(ys_gv5_cascode) - v(a)
-meas dc vol_gv5_cascode find v(ys_gv5_cascode) at = $voh_gv5_cascode
-meas dc vil_gv5_cascode find v(a) when gain_gv5_cascode = -1 fall = 1
-meas dc vih_gv5_cascode find v(a) when gain_gv5_cascode = -1 rise = 1
 meas dc vth_gv5_cascode find v(a) when above_gv5_cascode = 0 fall = 1
-let nm_h_gv5_cascode = $voh_gv5_cascode - vih_gv5_cascode
 set vth_gv5_cascode = $&vth_gv5_cascode
-let nm_l_gv5_cascode = vil_gv5_cascode - vol_gv5_cascode
-echo "gv5_cascode_vol = $&vol_gv5_cascode"
-echo "gv5_cascode_vil = $&vil_gv5_cascode"
-echo "gv5_cascode_vih = $&vih_gv5_cascode"
-echo "gv5_cascode_vth = $&vth_gv5_cascode"
-echo "gv5_cascode_nm_h = $&nm_h_gv5_cascode"
-echo "gv5_cascode_nm_l = $&nm_l_gv5_cascode"
-let gain_gv6_cascode = deriv(v(ys_gv6_cascode))
 let above_gv6_cascode = v(ys_gv6_cascode) - v(a)
-meas dc vol_gv6_cascode find v(ys_gv6_cascode) at = $voh_gv6_cascode
-meas dc vil_gv6_cascode find v(a) when gain_gv6_cascode = -1 fall = 1
-meas dc vih_gv6_cascode find v(a) when gain_gv6_cascode = -1 rise = 1
 meas dc vth_gv6_cascode find v(a) when above_gv6_cascode = 0 fall = 1
-let nm_h_gv6_cascode = $voh_gv6_cascode - vih_gv6_cascode
 set vth_gv6_cascode = $&vth_gv6_cascode
-let nm_l_gv6_cascode = vil_gv6_cascode - vol_gv6_cascode
-echo "gv6_cascode_vol = $&vol_gv6_cascode"
-echo "gv6_cascode_vil = $&vil_gv6_cascode"
-echo "gv6_cascode_vih = $&vih_gv6_cascode"
-echo "gv6_cascode_vth = $&vth_gv6_cascode"
-echo "gv6_cascode_nm_h = $&nm_h_gv6_cascode"
-echo "gv6_cascode_nm_l = $&nm_l_gv6_cascode"
-
-* ------------------------------------------------------------------------------
-* Capacitance on Y at V_OH and at V_OL
-* ------------------------------------------------------------------------------
-* One variant at a time takes 1 A of AC into its Y, so that C = Im(1/v)/w.
-alterparam hold = 0
-reset
-alter @iac_gv2[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv2)) / (2 * pi * 1e9)
-set c_high_gv2 = $&cx
-alter @iac_gv2[acmag] = 0
-destroy
-alter @iac_gv3[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv3)) / (2 * pi * 1e9)
-set c_high_gv3 = $&cx
-alter @iac_gv3[acmag] = 0
-destroy
-alter @iac_gv4[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv4)) / (2 * pi * 1e9)
-set c_high_gv4 = $&cx
-alter @iac_gv4[acmag] = 0
-destroy
-alter @iac_gv5[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv5)) / (2 * pi * 1e9)
-set c_high_gv5 = $&cx
-alter @iac_gv5[acmag] = 0
-destroy
-alter @iac_gv6[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv6)) / (2 * pi * 1e9)
-set c_high_gv6 = $&cx
-alter @iac_gv6[acmag] = 0
-destroy
-alter @iac_gv2_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv2_cascode)) / (2 * pi * 1e9)
-set c_high_gv2_cascode = $&cx
-alter @iac_gv2_cascode[acmag] = 0
-destroy
-alter @iac_gv3_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv3_cascode)) / (2 * pi * 1e9)
-set c_high_gv3_cascode = $&cx
-alter @iac_gv3_cascode[acmag] = 0
-destroy
-alter @iac_gv4_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv4_cascode)) / (2 * pi * 1e9)
-set c_high_gv4_cascode = $&cx
-alter @iac_gv4_cascode[acmag] = 0
-destroy
-alter @iac_gv5_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv5_cascode)) / (2 * pi * 1e9)
-set c_high_gv5_cascode = $&cx
-alter @iac_gv5_cascode[acmag] = 0
-destroy
-alter @iac_gv6_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv6_cascode)) / (2 * pi * 1e9)
-set c_high_gv6_cascode = $&cx
-alter @iac_gv6_cascode[acmag] = 0
-destroy
-alterparam hold = 1
-reset
-alter @iac_gv2[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv2)) / (2 * pi * 1e9)
-set c_low_gv2 = $&cx
-alter @iac_gv2[acmag] = 0
-destroy
-alter @iac_gv3[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv3)) / (2 * pi * 1e9)
-set c_low_gv3 = $&cx
-alter @iac_gv3[acmag] = 0
-destroy
-alter @iac_gv4[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv4)) / (2 * pi * 1e9)
-set c_low_gv4 = $&cx
-alter @iac_gv4[acmag] = 0
-destroy
-alter @iac_gv5[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv5)) / (2 * pi * 1e9)
-set c_low_gv5 = $&cx
-alter @iac_gv5[acmag] = 0
-destroy
-alter @iac_gv6[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv6)) / (2 * pi * 1e9)
-set c_low_gv6 = $&cx
-alter @iac_gv6[acmag] = 0
-destroy
-alter @iac_gv2_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv2_cascode)) / (2 * pi * 1e9)
-set c_low_gv2_cascode = $&cx
-alter @iac_gv2_cascode[acmag] = 0
-destroy
-alter @iac_gv3_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv3_cascode)) / (2 * pi * 1e9)
-set c_low_gv3_cascode = $&cx
-alter @iac_gv3_cascode[acmag] = 0
-destroy
-alter @iac_gv4_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv4_cascode)) / (2 * pi * 1e9)
-set c_low_gv4_cascode = $&cx
-alter @iac_gv4_cascode[acmag] = 0
-destroy
-alter @iac_gv5_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv5_cascode)) / (2 * pi * 1e9)
-set c_low_gv5_cascode = $&cx
-alter @iac_gv5_cascode[acmag] = 0
-destroy
-alter @iac_gv6_cascode[acmag] = 1
-ac lin 1 1g 1g
-let cx = 1e15 * imag(1 / v(y_gv6_cascode)) / (2 * pi * 1e9)
-set c_low_gv6_cascode = $&cx
-alter @iac_gv6_cascode[acmag] = 0
-destroy
-let cl_gv2 = ($c_high_gv2 + $c_low_gv2) / 2
-echo "gv2_cload_ff = $&cl_gv2"
-let cl_gv3 = ($c_high_gv3 + $c_low_gv3) / 2
-echo "gv3_cload_ff = $&cl_gv3"
-let cl_gv4 = ($c_high_gv4 + $c_low_gv4) / 2
-echo "gv4_cload_ff = $&cl_gv4"
-let cl_gv5 = ($c_high_gv5 + $c_low_gv5) / 2
-echo "gv5_cload_ff = $&cl_gv5"
-let cl_gv6 = ($c_high_gv6 + $c_low_gv6) / 2
-echo "gv6_cload_ff = $&cl_gv6"
-let cl_gv2_cascode = ($c_high_gv2_cascode + $c_low_gv2_cascode) / 2
-echo "gv2_cascode_cload_ff = $&cl_gv2_cascode"
-let cl_gv3_cascode = ($c_high_gv3_cascode + $c_low_gv3_cascode) / 2
-echo "gv3_cascode_cload_ff = $&cl_gv3_cascode"
-let cl_gv4_cascode = ($c_high_gv4_cascode + $c_low_gv4_cascode) / 2
-echo "gv4_cascode_cload_ff = $&cl_gv4_cascode"
-let cl_gv5_cascode = ($c_high_gv5_cascode + $c_low_gv5_cascode) / 2
-echo "gv5_cascode_cload_ff = $&cl_gv5_cascode"
-let cl_gv6_cascode = ($c_high_gv6_cascode + $c_low_gv6_cascode) / 2
-echo "gv6_cascode_cload_ff = $&cl_gv6_cascode"
-alterparam hold = 0
-reset
 
 * ------------------------------------------------------------------------------
 * Step delays to V_TH and supply spikes
 * ------------------------------------------------------------------------------
-* The spike window opens once the step has reached its level, 10 ps after
-* its midpoint, because the step's own coupling into the supply scales
-* with its slope and is no part of the reference's spike.
-tran 0.5p 11n 0 0.5p
+* The trapezoidal rule rings in the supply current for many steps after a
+* 1 ps edge. The spike window opens 10 ps after the step's midpoint,
+* because the step's own coupling into the supply scales with its slope
+* and is no part of the reference's spike.
+option method=gear
+tran 1p 11n 0 1p
 let mid = (vecmin(v(step)) + vecmax(v(step))) / 2
+let i_x1 = -i(vdut_x1)
+meas tran st_x1 avg i_x1 from = 0.5n to = 0.99n
+meas tran rise_hi_x1 max i_x1 from = 1.01n to = 5.99n
+meas tran rise_lo_x1 min i_x1 from = 1.01n to = 5.99n
+meas tran fall_hi_x1 max i_x1 from = 6.01n to = 11n
+meas tran fall_lo_x1 min i_x1 from = 6.01n to = 11n
+let i_rise_x1 = max(abs(rise_hi_x1 - st_x1), abs(rise_lo_x1 - st_x1)) / st_x1
+let i_fall_x1 = max(abs(fall_hi_x1 - st_x1), abs(fall_lo_x1 - st_x1)) / st_x1
+meas tran tau_f_x1 trig v(step) val = $&mid rise = 1 targ v(y_x1) val = $vth_x1 fall = 1
+meas tran tau_r_x1 trig v(step) val = $&mid fall = 1 targ v(y_x1) val = $vth_x1 rise = 1
+let tf_ps_x1 = 1e12 * tau_f_x1
+let tr_ps_x1 = 1e12 * tau_r_x1
+echo "x1_tau_f_ps = $&tf_ps_x1"
+echo "x1_tau_r_ps = $&tr_ps_x1"
+echo "x1_i_max_rise_in = $&i_rise_x1"
+echo "x1_i_max_fall_in = $&i_fall_x1"
 let i_gv2 = -i(vdut_gv2)
 meas tran st_gv2 avg i_gv2 from = 0.5n to = 0.99n
 meas tran rise_hi_gv2 max i_gv2 from = 1.01n to = 5.99n
@@ -563,10 +253,10 @@ meas tran tau_f_gv2 trig v(step) val = $&mid rise = 1 targ v(y_gv2) val = $vth_g
 meas tran tau_r_gv2 trig v(step) val = $&mid fall = 1 targ v(y_gv2) val = $vth_gv2 rise = 1
 let tf_ps_gv2 = 1e12 * tau_f_gv2
 let tr_ps_gv2 = 1e12 * tau_r_gv2
-echo "gv2_i_max_rise_in = $&i_rise_gv2"
-echo "gv2_i_max_fall_in = $&i_fall_gv2"
 echo "gv2_tau_f_ps = $&tf_ps_gv2"
 echo "gv2_tau_r_ps = $&tr_ps_gv2"
+echo "gv2_i_max_rise_in = $&i_rise_gv2"
+echo "gv2_i_max_fall_in = $&i_fall_gv2"
 let i_gv3 = -i(vdut_gv3)
 meas tran st_gv3 avg i_gv3 from = 0.5n to = 0.99n
 meas tran rise_hi_gv3 max i_gv3 from = 1.01n to = 5.99n
@@ -579,10 +269,10 @@ meas tran tau_f_gv3 trig v(step) val = $&mid rise = 1 targ v(y_gv3) val = $vth_g
 meas tran tau_r_gv3 trig v(step) val = $&mid fall = 1 targ v(y_gv3) val = $vth_gv3 rise = 1
 let tf_ps_gv3 = 1e12 * tau_f_gv3
 let tr_ps_gv3 = 1e12 * tau_r_gv3
-echo "gv3_i_max_rise_in = $&i_rise_gv3"
-echo "gv3_i_max_fall_in = $&i_fall_gv3"
 echo "gv3_tau_f_ps = $&tf_ps_gv3"
 echo "gv3_tau_r_ps = $&tr_ps_gv3"
+echo "gv3_i_max_rise_in = $&i_rise_gv3"
+echo "gv3_i_max_fall_in = $&i_fall_gv3"
 let i_gv4 = -i(vdut_gv4)
 meas tran st_gv4 avg i_gv4 from = 0.5n to = 0.99n
 meas tran rise_hi_gv4 max i_gv4 from = 1.01n to = 5.99n
@@ -595,10 +285,10 @@ meas tran tau_f_gv4 trig v(step) val = $&mid rise = 1 targ v(y_gv4) val = $vth_g
 meas tran tau_r_gv4 trig v(step) val = $&mid fall = 1 targ v(y_gv4) val = $vth_gv4 rise = 1
 let tf_ps_gv4 = 1e12 * tau_f_gv4
 let tr_ps_gv4 = 1e12 * tau_r_gv4
-echo "gv4_i_max_rise_in = $&i_rise_gv4"
-echo "gv4_i_max_fall_in = $&i_fall_gv4"
 echo "gv4_tau_f_ps = $&tf_ps_gv4"
 echo "gv4_tau_r_ps = $&tr_ps_gv4"
+echo "gv4_i_max_rise_in = $&i_rise_gv4"
+echo "gv4_i_max_fall_in = $&i_fall_gv4"
 let i_gv5 = -i(vdut_gv5)
 meas tran st_gv5 avg i_gv5 from = 0.5n to = 0.99n
 meas tran rise_hi_gv5 max i_gv5 from = 1.01n to = 5.99n
@@ -611,10 +301,10 @@ meas tran tau_f_gv5 trig v(step) val = $&mid rise = 1 targ v(y_gv5) val = $vth_g
 meas tran tau_r_gv5 trig v(step) val = $&mid fall = 1 targ v(y_gv5) val = $vth_gv5 rise = 1
 let tf_ps_gv5 = 1e12 * tau_f_gv5
 let tr_ps_gv5 = 1e12 * tau_r_gv5
-echo "gv5_i_max_rise_in = $&i_rise_gv5"
-echo "gv5_i_max_fall_in = $&i_fall_gv5"
 echo "gv5_tau_f_ps = $&tf_ps_gv5"
 echo "gv5_tau_r_ps = $&tr_ps_gv5"
+echo "gv5_i_max_rise_in = $&i_rise_gv5"
+echo "gv5_i_max_fall_in = $&i_fall_gv5"
 let i_gv6 = -i(vdut_gv6)
 meas tran st_gv6 avg i_gv6 from = 0.5n to = 0.99n
 meas tran rise_hi_gv6 max i_gv6 from = 1.01n to = 5.99n
@@ -627,10 +317,10 @@ meas tran tau_f_gv6 trig v(step) val = $&mid rise = 1 targ v(y_gv6) val = $vth_g
 meas tran tau_r_gv6 trig v(step) val = $&mid fall = 1 targ v(y_gv6) val = $vth_gv6 rise = 1
 let tf_ps_gv6 = 1e12 * tau_f_gv6
 let tr_ps_gv6 = 1e12 * tau_r_gv6
-echo "gv6_i_max_rise_in = $&i_rise_gv6"
-echo "gv6_i_max_fall_in = $&i_fall_gv6"
 echo "gv6_tau_f_ps = $&tf_ps_gv6"
 echo "gv6_tau_r_ps = $&tr_ps_gv6"
+echo "gv6_i_max_rise_in = $&i_rise_gv6"
+echo "gv6_i_max_fall_in = $&i_fall_gv6"
 let i_gv2_cascode = -i(vdut_gv2_cascode)
 meas tran st_gv2_cascode avg i_gv2_cascode from = 0.5n to = 0.99n
 meas tran rise_hi_gv2_cascode max i_gv2_cascode from = 1.01n to = 5.99n
@@ -643,10 +333,10 @@ meas tran tau_f_gv2_cascode trig v(step) val = $&mid rise = 1 targ v(y_gv2_casco
 meas tran tau_r_gv2_cascode trig v(step) val = $&mid fall = 1 targ v(y_gv2_cascode) val = $vth_gv2_cascode rise = 1
 let tf_ps_gv2_cascode = 1e12 * tau_f_gv2_cascode
 let tr_ps_gv2_cascode = 1e12 * tau_r_gv2_cascode
-echo "gv2_cascode_i_max_rise_in = $&i_rise_gv2_cascode"
-echo "gv2_cascode_i_max_fall_in = $&i_fall_gv2_cascode"
 echo "gv2_cascode_tau_f_ps = $&tf_ps_gv2_cascode"
 echo "gv2_cascode_tau_r_ps = $&tr_ps_gv2_cascode"
+echo "gv2_cascode_i_max_rise_in = $&i_rise_gv2_cascode"
+echo "gv2_cascode_i_max_fall_in = $&i_fall_gv2_cascode"
 let i_gv3_cascode = -i(vdut_gv3_cascode)
 meas tran st_gv3_cascode avg i_gv3_cascode from = 0.5n to = 0.99n
 meas tran rise_hi_gv3_cascode max i_gv3_cascode from = 1.01n to = 5.99n
@@ -659,10 +349,10 @@ meas tran tau_f_gv3_cascode trig v(step) val = $&mid rise = 1 targ v(y_gv3_casco
 meas tran tau_r_gv3_cascode trig v(step) val = $&mid fall = 1 targ v(y_gv3_cascode) val = $vth_gv3_cascode rise = 1
 let tf_ps_gv3_cascode = 1e12 * tau_f_gv3_cascode
 let tr_ps_gv3_cascode = 1e12 * tau_r_gv3_cascode
-echo "gv3_cascode_i_max_rise_in = $&i_rise_gv3_cascode"
-echo "gv3_cascode_i_max_fall_in = $&i_fall_gv3_cascode"
 echo "gv3_cascode_tau_f_ps = $&tf_ps_gv3_cascode"
 echo "gv3_cascode_tau_r_ps = $&tr_ps_gv3_cascode"
+echo "gv3_cascode_i_max_rise_in = $&i_rise_gv3_cascode"
+echo "gv3_cascode_i_max_fall_in = $&i_fall_gv3_cascode"
 let i_gv4_cascode = -i(vdut_gv4_cascode)
 meas tran st_gv4_cascode avg i_gv4_cascode from = 0.5n to = 0.99n
 meas tran rise_hi_gv4_cascode max i_gv4_cascode from = 1.01n to = 5.99n
@@ -675,10 +365,10 @@ meas tran tau_f_gv4_cascode trig v(step) val = $&mid rise = 1 targ v(y_gv4_casco
 meas tran tau_r_gv4_cascode trig v(step) val = $&mid fall = 1 targ v(y_gv4_cascode) val = $vth_gv4_cascode rise = 1
 let tf_ps_gv4_cascode = 1e12 * tau_f_gv4_cascode
 let tr_ps_gv4_cascode = 1e12 * tau_r_gv4_cascode
-echo "gv4_cascode_i_max_rise_in = $&i_rise_gv4_cascode"
-echo "gv4_cascode_i_max_fall_in = $&i_fall_gv4_cascode"
 echo "gv4_cascode_tau_f_ps = $&tf_ps_gv4_cascode"
 echo "gv4_cascode_tau_r_ps = $&tr_ps_gv4_cascode"
+echo "gv4_cascode_i_max_rise_in = $&i_rise_gv4_cascode"
+echo "gv4_cascode_i_max_fall_in = $&i_fall_gv4_cascode"
 let i_gv5_cascode = -i(vdut_gv5_cascode)
 meas tran st_gv5_cascode avg i_gv5_cascode from = 0.5n to = 0.99n
 meas tran rise_hi_gv5_cascode max i_gv5_cascode from = 1.01n to = 5.99n
@@ -691,10 +381,10 @@ meas tran tau_f_gv5_cascode trig v(step) val = $&mid rise = 1 targ v(y_gv5_casco
 meas tran tau_r_gv5_cascode trig v(step) val = $&mid fall = 1 targ v(y_gv5_cascode) val = $vth_gv5_cascode rise = 1
 let tf_ps_gv5_cascode = 1e12 * tau_f_gv5_cascode
 let tr_ps_gv5_cascode = 1e12 * tau_r_gv5_cascode
-echo "gv5_cascode_i_max_rise_in = $&i_rise_gv5_cascode"
-echo "gv5_cascode_i_max_fall_in = $&i_fall_gv5_cascode"
 echo "gv5_cascode_tau_f_ps = $&tf_ps_gv5_cascode"
 echo "gv5_cascode_tau_r_ps = $&tr_ps_gv5_cascode"
+echo "gv5_cascode_i_max_rise_in = $&i_rise_gv5_cascode"
+echo "gv5_cascode_i_max_fall_in = $&i_fall_gv5_cascode"
 let i_gv6_cascode = -i(vdut_gv6_cascode)
 meas tran st_gv6_cascode avg i_gv6_cascode from = 0.5n to = 0.99n
 meas tran rise_hi_gv6_cascode max i_gv6_cascode from = 1.01n to = 5.99n
@@ -707,16 +397,18 @@ meas tran tau_f_gv6_cascode trig v(step) val = $&mid rise = 1 targ v(y_gv6_casco
 meas tran tau_r_gv6_cascode trig v(step) val = $&mid fall = 1 targ v(y_gv6_cascode) val = $vth_gv6_cascode rise = 1
 let tf_ps_gv6_cascode = 1e12 * tau_f_gv6_cascode
 let tr_ps_gv6_cascode = 1e12 * tau_r_gv6_cascode
-echo "gv6_cascode_i_max_rise_in = $&i_rise_gv6_cascode"
-echo "gv6_cascode_i_max_fall_in = $&i_fall_gv6_cascode"
 echo "gv6_cascode_tau_f_ps = $&tf_ps_gv6_cascode"
 echo "gv6_cascode_tau_r_ps = $&tr_ps_gv6_cascode"
+echo "gv6_cascode_i_max_rise_in = $&i_rise_gv6_cascode"
+echo "gv6_cascode_i_max_fall_in = $&i_fall_gv6_cascode"
+
+* The kit inverter's output follows the step, through its driver
 let i_kit = -i(vdut_kit)
 meas tran st_kit avg i_kit from = 0.5n to = 0.99n
 meas tran kit_hi_rise max i_kit from = 1.0n to = 5.99n
 meas tran kit_hi_fall max i_kit from = 6.0n to = 11n
-let kit_rise = (kit_hi_rise - st_kit) / st_gv5_cascode
-let kit_fall = (kit_hi_fall - st_kit) / st_gv5_cascode
+let kit_rise = (kit_hi_rise - st_kit) / st_x1
+let kit_fall = (kit_hi_fall - st_kit) / st_x1
 echo "kit_i_max_rise_out = $&kit_rise"
 echo "kit_i_max_fall_out = $&kit_fall"
 .endc

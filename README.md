@@ -70,3 +70,9 @@ writes zolin/design_values.toml. `make` rebuilds both into build/, where
 signoff compares them with the committed files. `python -m zolin.model
 build/signoff/zolin/spec/values.csv` compares the model with the levels
 bench of a signoff run.
+
+The Gv study's ten variants are built into build/gds_gv/ by `make` and
+signed off by `signoff run signoff/zolin_gv.toml`, which CI runs after the
+library's configuration. `make gv-study` runs their benches at tt and ss,
+-40, 27 and 125 °C and writes the study's tables and plots into doc/
+(doc/gv_study.rst).
