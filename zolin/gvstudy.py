@@ -419,13 +419,16 @@ def main(argv=None):
     parser.add_argument("--run", default="an unnamed run",
                         help="the run that the tables name")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gvstudy")
+    parser.add_argument("--work", type=Path,
+                        default=ROOT / "build" / "gvstudy" / "params",
+                        help="run folders of M_D's fits")
     parser.add_argument("--params", type=Path, default=params.TABLE)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     options = parser.parse_args(argv)
     try:
         values = read_values(*options.values)
         fitted = params.load(options.params)
-        diodes = diode_fits(options.out / "params", options.jobs)
+        diodes = diode_fits(options.work, options.jobs)
         table = compare(values, fitted, diodes)
         text = tables(table, values, options.run)
         drawn = plots(table)
