@@ -273,24 +273,44 @@ alter @iac_gv6_cascode[acmag] = 0
 alter vsweep dc = 0
 let cl_gv2 = ($c_high_gv2 + $c_low_gv2) / 2
 echo "gv2_cload_ff = $&cl_gv2"
+echo "gv2_cload_high_ff = $c_high_gv2"
+echo "gv2_cload_low_ff = $c_low_gv2"
 let cl_gv3 = ($c_high_gv3 + $c_low_gv3) / 2
 echo "gv3_cload_ff = $&cl_gv3"
+echo "gv3_cload_high_ff = $c_high_gv3"
+echo "gv3_cload_low_ff = $c_low_gv3"
 let cl_gv4 = ($c_high_gv4 + $c_low_gv4) / 2
 echo "gv4_cload_ff = $&cl_gv4"
+echo "gv4_cload_high_ff = $c_high_gv4"
+echo "gv4_cload_low_ff = $c_low_gv4"
 let cl_gv5 = ($c_high_gv5 + $c_low_gv5) / 2
 echo "gv5_cload_ff = $&cl_gv5"
+echo "gv5_cload_high_ff = $c_high_gv5"
+echo "gv5_cload_low_ff = $c_low_gv5"
 let cl_gv6 = ($c_high_gv6 + $c_low_gv6) / 2
 echo "gv6_cload_ff = $&cl_gv6"
+echo "gv6_cload_high_ff = $c_high_gv6"
+echo "gv6_cload_low_ff = $c_low_gv6"
 let cl_gv2_cascode = ($c_high_gv2_cascode + $c_low_gv2_cascode) / 2
 echo "gv2_cascode_cload_ff = $&cl_gv2_cascode"
+echo "gv2_cascode_cload_high_ff = $c_high_gv2_cascode"
+echo "gv2_cascode_cload_low_ff = $c_low_gv2_cascode"
 let cl_gv3_cascode = ($c_high_gv3_cascode + $c_low_gv3_cascode) / 2
 echo "gv3_cascode_cload_ff = $&cl_gv3_cascode"
+echo "gv3_cascode_cload_high_ff = $c_high_gv3_cascode"
+echo "gv3_cascode_cload_low_ff = $c_low_gv3_cascode"
 let cl_gv4_cascode = ($c_high_gv4_cascode + $c_low_gv4_cascode) / 2
 echo "gv4_cascode_cload_ff = $&cl_gv4_cascode"
+echo "gv4_cascode_cload_high_ff = $c_high_gv4_cascode"
+echo "gv4_cascode_cload_low_ff = $c_low_gv4_cascode"
 let cl_gv5_cascode = ($c_high_gv5_cascode + $c_low_gv5_cascode) / 2
 echo "gv5_cascode_cload_ff = $&cl_gv5_cascode"
+echo "gv5_cascode_cload_high_ff = $c_high_gv5_cascode"
+echo "gv5_cascode_cload_low_ff = $c_low_gv5_cascode"
 let cl_gv6_cascode = ($c_high_gv6_cascode + $c_low_gv6_cascode) / 2
 echo "gv6_cascode_cload_ff = $&cl_gv6_cascode"
+echo "gv6_cascode_cload_high_ff = $c_high_gv6_cascode"
+echo "gv6_cascode_cload_low_ff = $c_low_gv6_cascode"
 
 * ------------------------------------------------------------------------------
 * Transfer curves: V_OL at the variant's own V_OH, unity-gain points, V_TH

@@ -17,8 +17,9 @@ POINTS = model.POINTS
 LEVELS = ("vol", "vil", "vih", "vth", "nm_h", "nm_l")
 DYNAMIC = ("tau_f", "tau_r", "i_rise", "i_fall")
 QUANTITIES = LEVELS + DYNAMIC
+EDGE = ("edge_tau_f", "edge_tau_r")
 FIGURES = ("voh", "current", "vol", "vil", "vih", "vth", "nm_h", "nm_l",
-           "cload_ff", "tau_f_ps", "tau_r_ps", "i_max_rise_in",
+           "cload_ff", "cload_high_ff", "cload_low_ff", "tau_f_ps", "tau_r_ps", "i_max_rise_in",
            "i_max_fall_in")
 KIT = ("kit_i_max_rise_out", "kit_i_max_fall_out", "x1_tau_f_ps",
        "x1_tau_r_ps", "x1_i_max_rise_in", "x1_i_max_fall_in")
@@ -132,6 +133,12 @@ def predict(bench, fitted, diode, gain, source, corner, temp):
                                          gain)
     result["tau_r"] = 1e12 * model.tau_r(load, diode["n"], beta_d, current,
                                          gain, diode["vt"], levels["vol"])
+    # the same with the load of the state where each edge starts
+    result["edge_tau_f"] = 1e12 * model.tau_f(
+        1e-15 * bench["cload_high_ff"], diode["n"], beta_d, current, gain)
+    result["edge_tau_r"] = 1e12 * model.tau_r(
+        1e-15 * bench["cload_low_ff"], diode["n"], beta_d, current, gain,
+        diode["vt"], levels["vol"])
     result["i_rise"] = model.spike_rise(c_cs, c_eq, gain)
     result["i_fall"] = model.spike_fall(c_cs, c_eq)
     result["c_cs_ff"] = 1e15 * c_cs
@@ -159,8 +166,8 @@ def compare(values, fitted, diodes):
                 table[(prefix, corner, temp, f"ekv_{quantity}")] = (
                     predicted[f"ekv_{quantity}"], bench[quantity],
                     predicted[f"ekv_{quantity}"] - bench[quantity])
-            for quantity in DYNAMIC:
-                simulated = bench[BENCH_OF[quantity]]
+            for quantity in DYNAMIC + EDGE:
+                simulated = bench[BENCH_OF[quantity.removeprefix("edge_")]]
                 if simulated <= 0:
                     raise ModelError(f"{prefix} {quantity} at {corner} "
                                      f"{temp} C is {simulated}")
@@ -178,7 +185,7 @@ def outside(quantity, error):
             LEVEL_TOLERANCE:
         limit = LEVEL_TOLERANCE[quantity.removeprefix("ekv_")]
         return max(0.0, abs(error) - limit)
-    low, high = RATIO_TOLERANCE[quantity]
+    low, high = RATIO_TOLERANCE[quantity.removeprefix("edge_")]
     if error <= 0:
         return math.inf
     return max(0.0, math.log(low / error), math.log(error / high))
@@ -191,7 +198,7 @@ def worst(table, prefix, quantity):
     for corner, temp in POINTS:
         error = table[(prefix, corner, temp, quantity)][2]
         distance = outside(quantity, error)
-        if quantity in RATIO_TOLERANCE:
+        if quantity.removeprefix("edge_") in RATIO_TOLERANCE:
             spread = abs(math.log(error)) if error > 0 else math.inf
         else:
             spread = abs(error)
@@ -227,7 +234,7 @@ def _rst_table(header, rows):
 
 
 def _error_text(quantity, error):
-    if quantity in RATIO_TOLERANCE:
+    if quantity.removeprefix("edge_") in RATIO_TOLERANCE:
         return f"{error:.2f}"
     return f"{1e3 * error:+.1f}"
 
@@ -281,6 +288,24 @@ def tables(table, values, run):
             row.append(_error_text(quantity, error) + flag)
         rows.append(row)
     lines += _rst_table(header, rows)
+
+    lines += ["With the load of the state where each edge starts, C on Y "
+              "at V_OH for τ_F and at V_OL for τ_R, equations (1) to (6) "
+              "give the following worst ratios of model to simulation.", ""]
+    rows = []
+    for prefix, _, _ in variants():
+        row = [prefix]
+        for quantity in EDGE:
+            _, _, error = worst(table, prefix, quantity)
+            flag = "*" if outside(quantity, error) > 0 else ""
+            row.append(_error_text(quantity, error) + flag)
+        low = min(values[(f"{prefix}_cload_low_ff", c, t)] for c, t in POINTS)
+        high = max(values[(f"{prefix}_cload_high_ff", c, t)]
+                   for c, t in POINTS)
+        row += [f"{low:.1f}", f"{high:.1f}"]
+        rows.append(row)
+    lines += _rst_table(["variant", "τ_F", "τ_R", "least C at V_OL, fF",
+                         "most C at V_OH, fF"], rows)
 
     lines += ["The kit's sg13g2_inv_1 at the same load gives the following "
               "peaks, in the I of csl_inv_x1, beside csl_inv_x1's own step "
