@@ -51,8 +51,10 @@ that the part is not built yet.
        variants to them fails CI for good.
      - Variants go into a configuration of kind analog (drc, lvs, pex) and
        their margins into the study.
-     - signoff run of signoff/zolin_gv.toml, Gv study
-     - open
+     - signoff run of signoff/zolin_gv.toml: drc, lvs and pex of the ten
+       variants, the study's figures as stretch rows; Gv 2 misses NM_H
+       (0.09 V at tt and 27 °C) there without failing CI (doc/gv_study.rst)
+     - covered
    * - R3
      - medium
      - A plain rppd mirror leaves the slice current outside its window at ss
@@ -330,10 +332,11 @@ and -40 °C, ss and -40 °C and ss and 125 °C.
        (0.38 µm² on Y, 2.20 µm² on X); Magic's extraction gives 0.19 µm² on
        each of M_C's fingers. zolin/model.py takes C_CS from the drain on Y
        and the fitted junction (0.334 fF at tt and 27 °C, doc/model.rst,
-       Section 2). The check on the cascoded Gv 5 variant belongs to the Gv
-       study, which is not written, and the junction alone is too small a
-       C_CS (Q2).
-     - report and model covered, check open
+       Section 2). The Gv study checks the model on csl_inv_gv5_cascode,
+       which is csl_inv_x1, and on the other nine variants; with the
+       junction alone as C_CS the spikes come out 0.06 to 0.18 of the
+       simulated ones (doc/gv_study.rst, Section 5; Q2).
+     - report, model and check covered; the spike model misses (Q2)
    * - C5
      - medium
      - Every electrical row and the area goal sat in the unlocked
@@ -583,8 +586,9 @@ extracted cells.
        small-signal run, rising edges agree within 0.76 to 0.91 and falling
        edges come out 1.5 to 1.9 times high (study/spike/results.rst).
      - study/spike; zolin/model.py computes (7) and (8) from any C_CS and
-       C_EQ, and its check against the extracted stage is part of the Gv
-       study, which is not written
+       C_EQ, and the Gv study finds 0.06 to 0.18 of the step spikes with
+       the junction alone at every variant (doc/gv_study.rst, Section 5;
+       pending row study:gv:spikes)
      - open
    * - Q3
      - low

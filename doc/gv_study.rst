@@ -106,3 +106,95 @@ These tolerances were written before the study's comparison was first run
 (commit 614643e). The step deck had been run before them at tt, and its
 spikes had shown a numerical ringing that ``option method=gear`` removes;
 those figures were not compared with the model.
+
+4 Results
+=========
+
+``make gv-study`` ran both decks on the extracted variants at tt and ss,
+-40, 27 and 125 °C (commit 077461b) and wrote the tables below and the
+three plots from them. The step deck's first runs gave each variant the
+same step, between the library's levels of 0.08 V and 0.72·VDD, and the
+model's τ_F then fell from 1.41 to 0.54 of the simulation as Gv rose
+from 2 to 6, because M_L was driven past or short of the V_OH that
+equations (1) to (4) assume. Each step now spans its own stage's V_OL to
+V_OH, and the tables are those of the deck that does so.
+
+.. include:: gv_study_tables.rst
+
+The levels, delays and spikes against Gv at tt and 27 °C are drawn in the
+following figures, lines for the model and dots for the extracted runs,
+as the reference's Figures 6, 8 and 9 draw them.
+
+.. image:: gv_levels.svg
+
+.. image:: gv_delays.svg
+
+.. image:: gv_spikes.svg
+
+The x1 stage's step spikes in ``benches/delay.sp``, 0.338 I and 0.108 I at
+tt and 27 °C, were compared with the step figures that the library's spike
+bench printed for the same stage and load in the CI run of bd9b43f,
+0.333 I for the falling output and 0.132 I for the rising one (Supply
+spike, bias lines and static current, Section 2). The two decks' windows
+differ, so this is a second simulation of the same kind of figure, not of
+the same number.
+
+5 Listed misses
+===============
+
+Of the 100 pairs of variant and quantity that the tolerances judge, 76
+miss at one point or more. They are listed by quantity in the following
+table with their cause as far as it was traced, and each group stands as
+a row of the pending list.
+
+============  ====================  ==============================================
+quantity      variants              cause
+============  ====================  ==============================================
+V_OL          Gv 2, both forms      Table I puts M_D off below V_t; at Gv 2 the
+              (+20 mV, +22 mV)      output low sits near M_D's V_t and M_D
+                                    conducts. The solved form ekv is within
+                                    6 mV.
+V_IL, V_IH,   Gv 3 to 6 (V_IL,      One V_t for both devices, as for x1 (Model
+V_TH, NM_H,   NM_L), Gv 2 and 4     of the x1 stage and its design, Section 5).
+NM_L          to 6 (V_IH, NM_H),    M_D's fitted V_t falls from 0.273 V at
+              Gv 2, 5 and 6 (V_TH)  0.53 µm to 0.189 V at 1.585 µm (tt, 27 °C)
+                                    against M_L's 0.257 V, so the error changes
+                                    sign after Gv 2 and reaches 84 mV at Gv 6.
+                                    Form ekv is within the tolerance at every
+                                    point but Gv 6 in the reference form,
+                                    whose V_IH is 26.4 mV low.
+τ_F           every variant,        C_L is the mean of the V_OH and V_OL states
+              ratio 0.63 to 0.66    (19.7 fF to 23.5 fF at V_OL, 55.7 fF to
+                                    60.9 fF at V_OH, the loads' M_L turning
+                                    on), and the falling edge starts where it
+                                    is largest. With C at V_OH the ratio is
+                                    0.89 to 1.02.
+τ_R           Gv 2 to 4, both       The model is slow by 1.18 to 1.41 with the
+              forms, ratio 1.28     mean C_L, and fast by 0.50 to 0.64 with C
+              to 1.41               at V_OL, where the edge starts, so the
+                                    load's growth along the edge sits between
+                                    them; the C term also holds M_D off up to
+                                    V_t.
+I'_MAX,       every variant,        C_CS taken as the drawn drain junction
+I''_MAX       ratio 0.06 to 0.18    (0.33 fF cascoded, 1.25 fF single) leaves
+                                    out the wiring of Y to the supply side,
+                                    the gate-drain capacitance of the PMOS on Y
+                                    to its gate line, which here follows the
+                                    supply, and in the cascoded form the node
+                                    X behind M_C (design review, row Q2).
+============  ====================  ==============================================
+
+6 Both forms and the kit inverter
+=================================
+
+At equal Gv the cascoded form's step spikes are smaller than the
+reference form's at tt and 27 °C, for a rising input 0.13 I against
+0.36 I at Gv 2 and 0.52 I against 0.90 I at Gv 6, and for a falling input
+about 0.10 I against 0.17 I to 0.20 I. Its levels lie within 9 mV of the
+reference form's and its delays are 2 % to 6 % shorter, since M_C's small
+drain is all the PMOS diffusion on Y. I'_MAX grows with Gv in both forms,
+as equation (7) says, and I''_MAX changes little, as (8) says.
+
+The kit's sg13g2_inv_1, at the same load and driven by a kit inverter,
+peaks at 10.5 I to 23.8 I of csl_inv_x1's I, against 0.24 I to 0.38 I for
+csl_inv_x1 on a step.
