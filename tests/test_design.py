@@ -103,3 +103,11 @@ def test_x1_schematic_has_the_table_finger_count():
               if line.startswith("M")}
     assert counts["ML"] == design.STAGE["l_fingers"]
     assert counts["MD"] == 1
+
+
+def test_divider_links_hold_both_taps_on_ascending_stacks():
+    reference = {"divider_strips": 25, "k": 0.72}
+    assert design.divider_links(reference) == (6, 7, 8)
+    # V_REF after 6 strips puts the pull-up's tap after strip 5, a stack end
+    with pytest.raises(DesignError):
+        design.divider_links({"divider_strips": 25, "k": 0.76})

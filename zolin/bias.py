@@ -514,12 +514,9 @@ def divider(drawing, left):
     # the links one strip either side; each must fall in an ascending stack
     # for the link side below to hold
     links = {}
-    for after, y in ((TAP_AFTER - 1, TAP19_Y), (TAP_AFTER, VREF_Y),
-                     (TAP_AFTER + 1, TAP17_Y)):
+    for after, y in zip(design.divider_links(REFERENCE, STACK),
+                        (TAP19_Y, VREF_Y, TAP17_Y)):
         stack, strip = divmod(after, STACK)
-        if stack % 2 == 0 or strip == 0:
-            raise ValueError(f"a tap after strip {after} falls on no link "
-                             "of an ascending stack")
         side_right = (strip - 1) % 2 == 0
         chain_left = left + stack * (stack_width + gap)
         inset = R("Cnt.d") + R("Cnt.a") / 2

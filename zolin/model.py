@@ -259,8 +259,10 @@ BENCH_ROWS = {"vol": "x1_vol", "vil": "x1_vil", "vih": "x1_vih",
 VARIANTS = ("table", "one_vt", "own", "triode", "ekv")
 
 
-def read_values(path):
-    """Nominal figures by (row, corner, temp) from the values.csv of signoff."""
+def read_rows(path, wanted, found, agree=None):
+    """Add the figures of wanted rows in a values.csv of signoff to found,
+    by (row, corner, temp). A row given twice fails, or with agree, one
+    whose two values differ by more than agree."""
     import csv
     try:
         with open(path, newline="") as handle:
@@ -269,8 +271,6 @@ def read_values(path):
         raise ModelError(f"{path}: {error}") from None
     if not rows or rows[0] != ["row", "where", "value", "unit", "netlist"]:
         raise ModelError(f"{path}: not a values.csv of signoff")
-    wanted = set(BENCH_ROWS.values())
-    found = {}
     for number, row in enumerate(rows[1:], 2):
         if len(row) != 5:
             raise ModelError(f"{path}:{number}: {len(row)} fields")
@@ -287,10 +287,18 @@ def read_values(path):
             raise ModelError(f"{path}:{number}: unparsed row") from None
         if not math.isfinite(number_value):
             raise ModelError(f"{path}:{number}: {value} is not finite")
-        if key in found and abs(found[key] - number_value) > 1e-4:
+        if key in found and (agree is None
+                             or abs(found[key] - number_value) > agree):
             raise ModelError(f"{path}:{number}: {name} at {where} given as "
                              f"{found[key]} and {number_value}")
         found[key] = number_value
+
+
+def read_values(path):
+    """Nominal figures of the x1 stage by (corner, temp); the levels bench
+    prints V_TH twice, from its measure and its echo."""
+    found = {}
+    read_rows(path, set(BENCH_ROWS.values()), found, agree=1e-4)
     table = {}
     for corner, temp in POINTS:
         point = {}
