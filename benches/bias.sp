@@ -6,6 +6,7 @@ bias: csl_bias_ref levels, start-up and VBP step response
 .param slices    = 400
 .param taps      = {floor(slices / 5)}
 .param fills     = {slices > 1 ? floor((10 * slices + 23) / 24) : 0}
+.param gaps      = {slices > 1 ? 1 : 0}
 .param polarity  = 0
 .param charge    = 0.14p
 .param ramp_from = {vdd}
@@ -48,6 +49,25 @@ vfillc vbc cfill 0
 xfill  vdd 0 pfill cfill csl_fill_8
 ffillp vbp 0 vfillp {fills - 1}
 ffillc vbc 0 vfillc {fills - 1}
+
+* The narrower fills close the gaps of a placed row, one of each as in
+* benches/vbp.sp, and the rule does not count them. On a line of one slice
+* their currents are handed back.
+vgap1p vbp pgap1 0
+vgap1c vbc cgap1 0
+xgap1  vdd 0 pgap1 cgap1 csl_fill_1
+fgap1p vbp 0 vgap1p {gaps - 1}
+fgap1c vbc 0 vgap1c {gaps - 1}
+vgap2p vbp pgap2 0
+vgap2c vbc cgap2 0
+xgap2  vdd 0 pgap2 cgap2 csl_fill_2
+fgap2p vbp 0 vgap2p {gaps - 1}
+fgap2c vbc 0 vgap2c {gaps - 1}
+vgap4p vbp pgap4 0
+vgap4c vbc cgap4 0
+xgap4  vdd 0 pgap4 cgap4 csl_fill_4
+fgap4p vbp 0 vgap4p {gaps - 1}
+fgap4c vbc 0 vgap4c {gaps - 1}
 
 * ------------------------------------------------------------------------------
 * Slice 5 mV below the bias slice
