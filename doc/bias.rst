@@ -214,12 +214,15 @@ divider's VSS end drops onto a source strap of the NC row below it.
 
 The rows of the bias bench (``benches/bias.sp``, measured by
 ``benches/bias_measure.py``) run on the extracted netlists of
-``csl_bias_ref``, ``csl_inv_x1``, ``csl_tap`` and ``csl_fill_8`` at both
+``csl_bias_ref``, ``csl_inv_x1``, ``csl_tap`` and the fill cells at both
 locked corners and three temperatures. The bench's 400-slice line holds the
 80 taps and the 167 ``csl_fill_8`` that the decoupling rule asks for
-(doc/template.rst, Section 4.5); a line of one slice holds neither. The
-figures below are from ``signoff run signoff/zolin.toml`` on commit
-964cf05.
+(doc/template.rst, Section 4.5), and one each of ``csl_fill_1``,
+``csl_fill_2`` and ``csl_fill_4`` as in ``benches/vbp.sp``. A line of one
+slice holds no tap or fill. The figures below are from ``signoff sim
+signoff/zolin.toml bias``, run by ``study/linecap/run.sh`` on commit
+7a41b93. VBP and VBC are the operating points of the 400-slice line from the
+same run.
 
 =======================  ==========  ==========  ==========  ==========  ==========  ==========
 row                      tt -40 °C   tt 27 °C    tt 125 °C   ss -40 °C   ss 27 °C    ss 125 °C
@@ -230,10 +233,10 @@ VDD (mV)
 bias_voh_error, VDD      -7.9        -7.9        -7.5        -7.1        -6.8        -6.3
 5 mV lower (mV)
 bias_start (µs)          0.041       0.048       0.064       0.063       0.063       0.079
-bias_start_block (µs)    0.297       0.403       0.659       0.362       0.455       0.670
+bias_start_block (µs)    0.298       0.405       0.659       0.362       0.455       0.670
 bias_overshoot           0.097       0.075       0.057       0.072       0.054       0.038
 bias_ringing             0           0           0           0           0           0
-bias_supply_ua (µA)      133.9       111.5       89.8        79.9        69.5        59.4
+bias_supply_ua (µA)      133.9       111.5       89.8        79.9        69.6        59.4
 VBP (V)                  0.612       0.641       0.711       0.502       0.530       0.594
 VBC (V)                  0.248       0.287       0.356       0.203       0.230       0.283
 =======================  ==========  ==========  ==========  ==========  ==========  ==========
@@ -242,7 +245,61 @@ The limits are the specification's: bias_current 5 µA to 20 µA,
 bias_voh_error within ±10 mV, bias_start and bias_start_block at most
 1 µs, bias_overshoot at most 0.2 and bias_ringing at most 0.02. The worst
 block start, 0.670 µs, is the 10 µs ramp from VSS at ss and 125 °C, which
-leaves 33 % of margin.
+leaves 33 % of margin. The narrow fills moved no block start in the table by more than 2 ns
+against the bench without them (commit 964cf05).
+
+4.1 Line capacitance
+--------------------
+
+``python -m zolin.linecap`` reruns the netlist of each bench deck that
+signoff wrote with two steps in place of the bench's runs. The bench's own
+drive puts 0.14 pC on VBP in 100 ps, and a second drive of the same shape
+puts it on VBC. The line capacitance is that charge over the move of the
+line 1 ps after the pulse. The hand sum is the count of each cell on the
+line, as the bench computes it, times that cell's capacitance from an AC
+run at 1 MHz of one extracted cell, with the line under test driven and the
+other held at the bench's operating point. The bias slice is counted once.
+The comparison is given in the following table, from ``study/linecap/run.sh``
+on commit 7a41b93.
+
+==========  =======  ====  ============  ============  =======
+corner      temp     line  bench (pF)    hand (pF)     ratio
+==========  =======  ====  ============  ============  =======
+tt          -40 °C   VBP   43.80         47.92         0.914
+tt          -40 °C   VBC   13.44         13.48         0.997
+tt          27 °C    VBP   42.04         46.82         0.898
+tt          27 °C    VBC   13.25         13.31         0.996
+tt          125 °C   VBP   39.63         45.13         0.878
+tt          125 °C   VBC   12.98         13.06         0.994
+ss          -40 °C   VBP   40.85         44.30         0.922
+ss          -40 °C   VBC   13.01         12.97         1.003
+ss          27 °C    VBP   39.01         43.19         0.903
+ss          27 °C    VBC   12.81         12.79         1.002
+ss          125 °C   VBP   36.62         41.61         0.880
+ss          125 °C   VBC   12.53         12.55         0.998
+==========  =======  ====  ============  ============  =======
+
+Every ratio is within the 20 % that the comparison allows. The terms of the
+hand sum at tt and 27 °C are listed in the following table.
+
+==================  =====  ================  ================
+cell                count  VBP (fF each)     VBC (fF each)
+==================  =====  ================  ================
+``csl_inv_x1``      400    77.84             3.50
+``csl_tap``         80     47.09             69.33
+``csl_fill_8``      167    68.24             36.78
+``csl_fill_4``      1      46.47             0.56
+``csl_fill_2``      1      0.28              0.26
+``csl_fill_1``      1      0.15              0.14
+``csl_bias_ref``    1      477.51            219.00
+==================  =====  ================  ================
+
+The fill adds 11.4 pF to VBP and 6.1 pF to VBC. The bench reads VBP 8 % to
+12 % below the hand sum, and most of the gap is the slices' own share over
+the 100 ps of the step. An AC run of the same cells deck at 1 GHz, at tt
+and 27 °C only and not part of ``run.sh``, gave 68.0 fF for one slice in
+place of 77.8 fF, which brings the hand sum to 43.6 pF against the bench's
+42.04 pF. ``tests/test_linecap.py`` holds the table above to the 20 %.
 
 5 Starts beyond the bench
 =========================
