@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
 .PHONY: all setup gds gv lef report model params design gv-study test block \
-        signoff update-lef clean
+        signoff update-lef clean liberty verilog datasheet
 
 JOBS ?= 2
 
@@ -49,6 +49,21 @@ params: $(STAMP)
 
 design: $(STAMP)
 	$(PYTHON) -m zolin.procedure
+
+# -- timing views --------------------------------------------------------------
+CELLS := csl_inv_x1 csl_buf_x2 csl2cmos_x1 csl_bias_ref csl_tap csl_fill_1 \
+         csl_fill_2 csl_fill_4 csl_fill_8
+
+liberty: gds
+	signoff extract signoff/zolin.toml $(CELLS)
+	$(PYTHON) -m zolin.characterise build/characterise --jobs $(JOBS)
+
+verilog: $(STAMP)
+	$(PYTHON) -m zolin.verilog lib/zolin_tt.lib lib/zolin_csl2cmos_tt.lib
+
+datasheet: $(STAMP)
+	$(PYTHON) -m zolin.datasheet build/signoff/zolin/report.json \
+	    build/signoff/zolin/spec/values.csv --out doc/datasheet.rst
 
 # -- Gv study ------------------------------------------------------------------
 gv-study: gds lef gv
