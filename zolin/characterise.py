@@ -22,11 +22,11 @@ EXTRACTED = ROOT / "build" / "extracted"
 LEF = ROOT / "lef"
 
 # Input slew between the library's slew thresholds, and output load
-SLEWS = (0.05e-9, 0.2e-9, 0.5e-9, 1.2e-9, 3.0e-9)
+SLEWS = (0.05e-9, 0.2e-9, 0.5e-9, 1.2e-9, 3.0e-9, 8.0e-9)
 LOADS = (2e-15, 6e-15, 15e-15, 35e-15, 80e-15)
 
-# Each edge is given this long before the next starts, and its output must
-# have settled in the last tenth of it
+# Each edge is given its ramp and this long again before the next starts,
+# and its output must have settled in the last tenth of that window
 EDGE_WINDOW = {"tt": 16e-9, "ss": 32e-9}
 LEAD = 0.5e-9
 SETTLED = 0.02          # of the swing
@@ -242,10 +242,14 @@ def static_deck(corner, pdk_root, low, high, bias):
     return "\n".join(lines + control + [".endc", ".end", ""])
 
 
+def edge_window(corner, ramp):
+    return EDGE_WINDOW[corner.name] + ramp
+
+
 def edge_deck(corner, pdk_root, cell, levels, threshold, slew, load):
     """A rising then a falling input edge, the output on its load."""
     ramp = ramp_time(slew, threshold, corner.vdd)
-    window = EDGE_WINDOW[corner.name]
+    window = edge_window(corner, ramp)
     rise_at, fall_at = LEAD, LEAD + window
     stop = LEAD + 2 * window
     step = min(LONGEST_STEP, STEP_SHARE * ramp)
@@ -459,14 +463,13 @@ def characterise_corner(corner, out, jobs, pdk_root):
     def one(point):
         name, slew, load = point
         threshold = thresholds(kinds[name], levels, corner.vdd)
+        window = edge_window(corner, ramp_time(slew, threshold, corner.vdd))
         folder = out / name / f"slew_{slew * 1e12:g}ps_load_{load * 1e15:g}ff"
         run(folder, edge_deck(corner, pdk_root, name, levels, threshold, slew, load),
             ("csl_bias_ref", name))
         time, a, y, current = read_columns(folder / "edges.txt", ("v(a)", "v(y)", "ia"))
         swing = corner.vdd if kinds[name] == "cmos" else levels.swing
-        result = edge_figures(time, a, y, LOGIC[name][1], threshold,
-                              EDGE_WINDOW[corner.name], swing)
-        window = EDGE_WINDOW[corner.name]
+        result = edge_figures(time, a, y, LOGIC[name][1], threshold, window, swing)
         result["charge_rise"] = pin_charge(time, current, LEAD, LEAD + window)
         result["charge_fall"] = -pin_charge(time, current, LEAD + window, LEAD + 2 * window)
         return point, result
@@ -545,6 +548,7 @@ def liberty(kind, corner, levels, cells, commit):
         '  default_input_pin_cap : 0 ;',
         '  default_output_pin_cap : 0 ;',
         '  default_leakage_power_density : 0 ;',
+        f'  default_max_transition : {1e9 * SLEWS[-1]:g} ;',
         '  lu_table_template (delay_5x5) {',
         '    variable_1 : input_net_transition ;',
         '    variable_2 : total_output_net_capacitance ;',
