@@ -61,9 +61,11 @@ liberty: gds
 verilog: $(STAMP)
 	$(PYTHON) -m zolin.verilog lib/zolin_tt.lib lib/zolin_csl2cmos_tt.lib
 
+# Reads the values of the last signoff run, which RUN names in the tables
+RUN ?= signoff run signoff/zolin.toml at $(shell git rev-parse --short HEAD)
+
 datasheet: $(STAMP)
-	$(PYTHON) -m zolin.datasheet build/signoff/zolin/report.json \
-	    build/signoff/zolin/spec/values.csv --out doc/datasheet.rst
+	$(PYTHON) -m zolin.datasheet build/signoff/zolin/spec/values.csv --run "$(RUN)"
 
 # -- Gv study ------------------------------------------------------------------
 gv-study: gds lef gv

@@ -25,8 +25,10 @@ margins in doc/levels.rst, and the supply spike, the bias lines of a
 switching block and the static current in doc/quiet.rst. The generator
 takes its design values from zolin/design_values.toml, which the design
 procedure writes from the device parameters fitted to the kit's models
-(doc/model.rst), and the open items are listed in signoff/pending. The routed test block that uses every row
-cell is described in doc/block.rst.
+(doc/model.rst), and the open items are listed in signoff/pending. The
+routed test block that uses every row cell is described in doc/block.rst.
+Area, levels, static current, delay and toggle rate of every cell are
+given in doc/datasheet.rst.
 
 ## 2 Requirements
 
@@ -70,6 +72,13 @@ writes zolin/design_values.toml. `make` rebuilds both into build/, where
 signoff compares them with the committed files. `python -m zolin.model
 build/signoff/zolin/spec/values.csv` compares the model with the levels
 bench of a signoff run.
+
+`make liberty` extracts the cells with `signoff extract` and characterises
+them with ngspice at tt and ss into lib/, two Liberty files per corner, one
+for the CSL cells and one for csl2cmos_x1 (doc/characterisation.rst).
+`make verilog` writes the specify delays of verilog/ from the typical
+Liberty, and `make datasheet` writes doc/datasheet.rst from the Liberty
+files and the values of the last signoff run.
 
 The Gv study's ten variants are built into build/gds_gv/ by `make` and
 signed off by `signoff run signoff/zolin_gv.toml`, which CI runs after the
