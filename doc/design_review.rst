@@ -41,10 +41,11 @@ that the part is not built yet.
      - csl2cmos_x1 was listed as Y = !A, but its current-source stage and CMOS
        inverter give Y = A.
      - Function Y = A in CDL, Liberty and Verilog.
-     - signoff logic on csl2cmos_x1 passes at tt and ss, with CSL input
-       levels and a full-swing output (Verilog ``assign Y = A``). Liberty
-       is not written.
-     - logic covered, liberty open
+     - signoff logic and liberty on csl2cmos_x1 pass at tt and ss, with
+       CSL input levels and a full-swing output (Verilog ``assign Y = A``,
+       Liberty function "A", positive_unate; doc/characterisation.rst,
+       Section 6).
+     - covered
    * - R2
      - high
      - Gv 2 and 3 miss the library's noise margins at -40 °C, so holding the

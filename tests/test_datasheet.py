@@ -67,7 +67,7 @@ def test_library_without_its_run_fails(tmp_path):
     for path in (ROOT / "lib").glob("*.lib"):
         shutil.copy(path, tmp_path)
     first = tmp_path / "zolin_ss.lib"
-    first.write_text("/* no writer */\n" + first.read_text().split("\n", 1)[1])
+    first.write_text(first.read_text().replace("(make liberty) at commit", "at", 1))
     with pytest.raises(DatasheetError):
         datasheet.write(datasheet.load(tmp_path), values(), "x")
 

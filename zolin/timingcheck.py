@@ -2,7 +2,10 @@
 # zolin/timingcheck.py    Liberty against the static bench and an x1 chain
 # ------------------------------------------------------------------------------
 #   python -m zolin.timingcheck leakage STATIC_SIM_OUTPUT LIB...
-#   python -m zolin.timingcheck chain OUT_DIR LIB [--corner tt]
+#   python -m zolin.timingcheck chain OUT_DIR LIB [--corner tt] [--pending FILE]
+#
+# A chain edge that misses is a listed miss when FILE holds the row
+# timing:chain:CORNER:EDGE; a listed edge that meets its tolerance fails.
 #
 # STATIC_SIM_OUTPUT is what 'signoff sim signoff/zolin.toml static' prints.
 
@@ -131,6 +134,33 @@ def chain_rows(library, time, nodes, threshold, window, swing):
     return rows
 
 
+def listed(path):
+    """Keys of the project's own timing rows in a pending file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CheckError(f"{path}: {error}") from error
+    return {line.split()[0] for line in text.splitlines()
+            if line.startswith("timing:") and line.split()}
+
+
+def verdicts(corner, rows, pending):
+    """(line, failed) for each chain row, with the listed misses."""
+    out = []
+    for edge, slew, load, table, simulated, ok in rows:
+        key = f"timing:chain:{corner}:{edge}"
+        text = f"{edge:<6}{slew:9.4f}{load:9.4f}{table:10.4f}{simulated:10.4f}"
+        if ok and key in pending:
+            out.append((text + f"  within {CHAIN_TOLERANCE:.0%}: remove the row {key}", True))
+        elif ok:
+            out.append((text, False))
+        elif key in pending:
+            out.append((text + f"  over {CHAIN_TOLERANCE:.0%}, listed as {key}", False))
+        else:
+            out.append((text + f"  over {CHAIN_TOLERANCE:.0%}", True))
+    return out
+
+
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -141,6 +171,7 @@ def main(arguments):
     parser.add_argument("source", type=Path)
     parser.add_argument("libraries", nargs="+", type=Path)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--pending", type=Path)
     options = parser.parse_args(arguments)
 
     failed = False
@@ -171,12 +202,13 @@ def main(arguments):
                      ("csl_bias_ref", "csl_inv_x1"))
     names = [f"v(s{stage})" for stage in range(STAGES + 1)]
     time, *nodes = characterise.read_columns(folder / "chain.txt", names)
+    pending = listed(options.pending) if options.pending else set()
+    rows = chain_rows(library, time, nodes, threshold, window, levels.swing)
+    print(f"chain of x1 at {corner.name}")
     print(f"{'edge':<6}{'slew ns':>9}{'load pF':>9}{'table ns':>10}{'chain ns':>10}")
-    for edge, slew, load, table, simulated, ok in chain_rows(library, time, nodes, threshold,
-                                                              window, levels.swing):
-        failed |= not ok
-        print(f"{edge:<6}{slew:9.4f}{load:9.4f}{table:10.4f}{simulated:10.4f}"
-              + ("" if ok else f"  over {CHAIN_TOLERANCE:.0%}"))
+    for text, miss in verdicts(corner.name, rows, pending):
+        failed |= miss
+        print(text)
     return 1 if failed else 0
 
 
