@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -78,6 +79,7 @@ def test_missing_library_fails(tmp_path):
 
 
 def test_committed_datasheet_names_a_signoff_run():
-    text = (ROOT / "doc" / "datasheet.rst").read_text()
-    run = text.split("and from the\nfigures of ", 1)[1].split(".\n", 1)[0]
-    assert "signoff run" in run
+    text = " ".join((ROOT / "doc" / "datasheet.rst").read_text().split())
+    assert re.search(r"from the figures of signoff run signoff/zolin\.toml on commit \w+\.",
+                     text)
+    assert re.search(r"written by make liberty at commit \w+", text)

@@ -4,7 +4,6 @@
 #   python -m zolin.characterise OUT_DIR [--jobs N] [--lib LIB_DIR]
 
 import argparse
-import math
 import os
 import re
 import shutil
@@ -44,7 +43,6 @@ BIAS_LINES = ("VBP", "VBC")
 OTHERS = ("csl_bias_ref", "csl_tap", "csl_fill_1", "csl_fill_2", "csl_fill_4",
           "csl_fill_8")
 LIBRARIES = {"csl": "zolin_{corner}", "cmos": "zolin_csl2cmos_{corner}"}
-REFERENCE = "csl_inv_x1"
 
 # Kit corner libraries of the models, as signoff names them
 MODEL_LIBS = (("cornerMOSlv.lib", "mos_{process}"), ("cornerMOShv.lib", "mos_{process}"),

@@ -4,7 +4,6 @@
 #   python -m zolin.verilog LIB... [--verilog DIR]
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
