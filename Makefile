@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 STAMP   := $(VENV)/.installed
 
 .PHONY: all setup gds gv lef report model params design gv-study test block \
-        signoff update-lef clean liberty verilog datasheet
+        signoff update-lef clean liberty verilog datasheet proof
 
 JOBS ?= 2
 
@@ -66,6 +66,16 @@ RUN ?= signoff run signoff/zolin.toml at $(shell git rev-parse --short HEAD)
 
 datasheet: $(STAMP)
 	$(PYTHON) -m zolin.datasheet build/signoff/zolin/spec/values.csv --run "$(RUN)"
+
+# -- proof ---------------------------------------------------------------------
+# Margins at -40, 0, 27, 85 and 125 C: the last signoff run's values and the
+# levels bench again at 0 and 85 C
+proof: $(STAMP)
+	mkdir -p build/proof
+	signoff sim signoff/zolin.toml levels --at temp=0,85 -j $(JOBS) \
+	    --out build/proof/sim > build/proof/sim.txt
+	$(PYTHON) -m zolin.proof build/signoff/zolin/spec/values.csv \
+	    build/proof/sim/spec/values.csv
 
 # -- Gv study ------------------------------------------------------------------
 gv-study: gds lef gv

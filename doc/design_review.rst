@@ -168,8 +168,10 @@ that the part is not built yet.
    * - R14
      - high
      - The whole signoff run takes about 80 minutes on 2 cores.
-     - Stage budgets in 2-core minutes, Gv configuration of kind analog.
-     - doc/ci_time.rst
+     - Stage budgets in 2-core minutes, Gv configuration of kind analog, and
+       make proof reads spec/values.csv of the signoff run and simulates only
+       0 °C and 85 °C again.
+     - doc/ci_time.rst; doc/proof.rst, Section 1
      - covered for this landing
    * - R15
      - medium

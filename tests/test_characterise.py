@@ -199,3 +199,10 @@ def test_corners_are_the_locked_ones():
     found = c.corners()
     assert (found["tt"].vdd, found["tt"].temp) == (1.2, 27)
     assert (found["ss"].vdd, found["ss"].temp, found["ss"].res) == (1.08, 125, "wcs")
+
+
+def test_run_without_an_extracted_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(c, "EXTRACTED", tmp_path / "extracted")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(CharacteriseError):
+        c.run(tmp_path / "run", "title\n.end\n", ("csl_inv_x1",))

@@ -386,11 +386,18 @@ def pin_charge(time, current, start, stop):
 # ------------------------------------------------------------------------------
 
 def run(folder, text, cells):
+    for cell in cells:
+        if not (EXTRACTED / f"{cell}.spice").is_file():
+            raise CharacteriseError(f"{EXTRACTED / cell}.spice is missing; run signoff "
+                                    "extract first")
+    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" \
+        / ".spiceinit"
+    if not spiceinit.is_file():
+        raise CharacteriseError(f"{spiceinit} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     for stale in (*folder.glob("*.txt"), *folder.glob("*.log")):
         stale.unlink()
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    shutil.copy(kit / ".spiceinit", folder / ".spiceinit")
+    shutil.copy(spiceinit, folder / ".spiceinit")
     (folder / "cells.spice").write_text("".join(
         (EXTRACTED / f"{cell}.spice").read_text() for cell in cells))
     (folder / "run.sp").write_text(text)

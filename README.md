@@ -80,6 +80,10 @@ for the CSL cells and one for csl2cmos_x1 (doc/characterisation.rst).
 Liberty, and `make datasheet` writes doc/datasheet.rst from the Liberty
 files and the values of the last signoff run.
 
+`make proof` reads the levels figures of the last signoff run and runs
+the levels bench again at 0 and 85 °C, and prints NM_H, NM_L and the swing
+with their margins at -40, 0, 27, 85 and 125 °C (doc/proof.rst).
+
 The Gv study's ten variants are built into build/gds_gv/ by `make` and
 signed off by `signoff run signoff/zolin_gv.toml`, which CI runs after the
 library's configuration. `make gv-study` runs their benches at tt and ss,
