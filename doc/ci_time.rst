@@ -16,32 +16,44 @@ budgets are stated for the 2-core CI host.
 
 ``.ci/run`` was run on fresh clones with CI=true and an empty HOME,
 restricted to 2 cores with ``taskset -c 0,1`` on a machine with 8 cores.
-The first column is commit 437e3b5, which adds the Gv study's ten variants
-and ``signoff run signoff/zolin_gv.toml`` after the library's
-configuration; the Gv study's benches ran on the other cores meanwhile.
-Its gv stage ended in SIGNOFF FAIL, because that configuration had no
-binding row yet; the two rows on x1's step spikes were added after it,
-and the step deck was changed so that each stage's step spans its own
-levels, which keeps the same twelve runs. The second column is commit
-3171ffd (the model module) and the third 0686381 (the bias slice's docs),
-whose other cores ran no simulation. The 8-core run was not repeated for
-these commits. The times are the stage lines that ``.ci/run`` printed, in
-seconds, and the whole run is their sum.
+The first column is commit 437e3b5, which added the Gv study. The second
+is commit c022a71, which added the Liberty files, the verilog specify
+blocks and the timing stage. Its timing stage stopped after 10 s because
+the chain check found no extracted netlists, so that run exited 1, and
+the stage now extracts them first. The third is commit b0ffc8b, which
+added make proof and the faults cold_only and hot_only. Its signoff stage
+took 2478 s, of which the faults check's 1082 s ran after the spec check,
+and the whole run took 64 minutes, over the budget. The two sampled
+faults then became release entries (doc/proof.rst, Section 5), which
+removes about 1000 s from the signoff stage. The other cores ran
+simulations of the studies during all three runs. The times are the stage lines
+that ``.ci/run`` printed, in seconds, and the whole run is their sum.
 
 =========  ===============  ===============  ===============  ================================
 stage      2 cores,         2 cores,         2 cores,         budget on 2 cores
-           437e3b5          3171ffd          0686381
+           437e3b5          c022a71          b0ffc8b
 =========  ===============  ===============  ===============  ================================
-install    12               11               11               none stated
-tests      30               21               17               pytest under 5 min
-build      6                7                0                build, extraction and characterisation under 12 min
+install    12               14               12               none stated
+tests      30               36               34               pytest under 5 min
+build      6                7                7                build, extraction and characterisation under 12 min
 block      4                4                4                routed block under 5 min
-signoff    1349             1369             1295             library configuration under 30 min
-model      2                2                none             none stated
-gv         531              none             none             none stated
-gvstudy    6                none             none             none stated
-whole run  1940             1414             1327             under 60 min
+signoff    1349             1497             2478             library configuration under 30 min
+timing     none             10               85               none stated
+proof      none             none             610              none stated
+model      2                2                2                none stated
+gv         531              656              627              none stated
+gvstudy    6                9                6                none stated
+whole run  1940             2235             3865             under 60 min
 =========  ===============  ===============  ===============  ================================
+
+The Liberty files are committed and not characterised again in CI. ``make
+liberty`` took 5 min 38 s on 6 cores for both corners (180 edge runs), so
+about 17 minutes on 2 cores, which the build budget would not hold beside
+extraction. signoff's arcs check simulates its own grid points of the
+committed files in every run, 98 s to 116 s alongside the spec check. The
+timing stage runs the static bench at both corners and the x1 chain at tt
+and ss. The proof stage runs the levels bench at 0 and 85 °C at both
+corners, 124 runs with the sampled ones, about 10 s of one core each.
 
 The install stage depends on the package registries more than on the core
 count. The build stage also fits the model's device parameters with
@@ -68,13 +80,12 @@ budget on 2 cores in both runs.
 2 Estimate for later releases
 =============================
 
-This landing signs off nine cells, a routed block and the ten Gv variants
-without Liberty, and uses 32 minutes of the 60-minute budget on 2 cores,
-almost all of them in the two signoff runs. The schematic and extracted
-studies under ``study/`` are not part of CI. The costs that will grow are the characterisation runs and signoff's logic
-and arcs checks, which simulate every cell at two corners, the spec
-benches for each new cell, and the Gv configuration. The routed check
-grows with the block, whose DRC and LVS took 38 s to 49 s on 2 cores. The
-spec check's 22 minutes leave little room in the library configuration's
-30 minutes for the benches of new cells. The stage times must be
-measured again on 2 cores when Liberty lands.
+Without the two sampled faults the run of b0ffc8b would have taken about
+48 minutes of the 60 on 2 cores. The signoff stage stays within its 30
+minutes only while its spec check does, and that check holds the levels
+bench on 120 sampled runs, the bias, spike, vbp and static benches, and
+every new cell's rows. Each further fault on a sampled row costs about 8
+minutes on 2 cores, and each further proof temperature about 5 minutes.
+New cells add to the logic and arcs checks, which ran 546 s and 116 s
+alongside the spec check. The stage times must be measured again on
+2 cores at the next landing.

@@ -146,3 +146,23 @@ applied and ``make gds`` run.
 
 It names 125 °C and no other temperature, with 33.8 mV of margin at
 85 °C.
+
+5 Faults in sign-off
+====================
+
+Both faults are ``[[fault]]`` entries in ``signoff/zolin.toml``. In the CI
+run of commit b0ffc8b, where they ran with the others, signoff's faults
+check passed 5 of 5 and gave the following items.
+
+.. code-block:: text
+
+   cold_only caught by spec:nm_h_3sigma: 0.09749956 V (at least 0.1) at ss
+   temp=-40, 3sigma of 30 samples; 8 values from 0.0975 to 0.24021, 1 outside
+   hot_only caught by spec:nm_l_3sigma: 0.0899946 V (at least 0.1) at tt
+   temp=125, 3sigma of 30 samples; 8 values from 0.089995 to 0.32809, 1 outside
+
+Each entry runs its row's 120 sampled levels runs on a patched copy, and
+the pair took the faults check to 1082 s, which with make proof put that CI
+run over its 60 minutes on 2 cores (doc/ci_time.rst). Both entries are
+therefore marked ``release = true``. ``signoff run --release`` runs them,
+and CI does not.
