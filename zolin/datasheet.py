@@ -10,7 +10,7 @@ import sys
 import textwrap
 from pathlib import Path
 
-from zolin import liberty, model, verilog
+from zolin import characterise, liberty, model, verilog
 from zolin.liberty import LibertyError
 from zolin.model import ModelError
 
@@ -226,7 +226,7 @@ def write(found, values, run):
     for corner in CORNERS:
         for path, library in found[corner]:
             vdd, _ = conditions(library)
-            low, high = 0.08, 0.72 * vdd
+            low, high = characterise.drive_levels(vdd)
             share = lambda key: library.number(key) / 100
             rows.append((f"``{path.name}``",
                          f"{low + share('input_threshold_pct_rise') * (high - low):.4f}",

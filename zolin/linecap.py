@@ -16,7 +16,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from zolin import benchparam
+from zolin import benchparam, characterise
+from zolin.characterise import CharacteriseError
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bias.sp"
@@ -39,8 +40,6 @@ CELLS = {
     "csl_bias_ref": "vdd 0 {vbp} {vbc}",
 }
 
-FIGURE = re.compile(r"^figure (\S+) (\S+)$", re.MULTILINE)
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 
 class LineCapError(ValueError):
@@ -145,16 +144,10 @@ def cells_deck(run_deck, vbp, vbc):
 
 def figures(log, names):
     """{name: value} of the 'figure' lines of an ngspice log; every name once."""
-    found = {}
-    for name, value in FIGURE.findall(log):
-        if not NUMBER.match(value):
-            raise LineCapError(f"figure {name} is not a number: {value}")
-        if name in found:
-            raise LineCapError(f"figure {name} is given twice")
-        found[name] = float(value)
-    if missing := [name for name in names if name not in found]:
-        raise LineCapError(f"no figure {', '.join(missing)}")
-    return found
+    try:
+        return characterise.figures(log, names)
+    except CharacteriseError as error:
+        raise LineCapError(str(error)) from error
 
 
 def step_capacitance(charge, moved):
