@@ -171,13 +171,16 @@ ss      fall   3.405 ns       33.7 fF     1.625 ns    1.915 ns    0.85
 
 The falls are within the check's 25 %, and the rises miss it at both
 corners, so ``timing:chain:tt:rise`` and ``timing:chain:ss:rise`` stand in
-``signoff/pending`` and the check lists them without failing. A timing
-path through x1 stages is overestimated on rising outputs by about half
-and underestimated on falling ones by 15 % to 19 %, so a path of
-alternating edges comes out 14 % long at tt and 16 % at ss at FO4. The table's own
-value at a linear ramp whose slope matches the driver's slew thresholds,
-an ngspice run outside the check, is 1.395 ns for the tt rise, so most of
-the error is the shape of a CSL edge and not the threshold convention.
+``signoff/pending`` and the check lists them without failing. A timing path
+through x1 stages is overestimated on rising outputs by about half and
+underestimated on falling ones by 15 % to 19 %, so a path of alternating
+edges comes out 14 % long at tt and 16 % at ss at FO4. ``csl2cmos_x1``
+behind an x1 stage is also underestimated on its falling output and
+overestimated on its rising one, so a path that ends in falling edges into
+``csl2cmos_x1`` can come out short in STA. The table's own value at a linear
+ramp whose slope matches the driver's slew thresholds, an ngspice run
+outside the check, is 1.395 ns for the tt rise, so most of the error is the
+shape of a CSL edge and not the threshold convention.
 
 6 Sign-off
 ==========

@@ -50,6 +50,55 @@ def test_every_cell_and_corner_is_in_the_tables():
     assert "the test run" in text and text.count("commit ") >= 2
 
 
+def toggle_section(text):
+    return text[text.index("5 Maximum toggle rate"):text.index("6 Thresholds")]
+
+
+def test_csl2cmos_x1_gets_no_toggle_rate():
+    found = datasheet.load(ROOT / "lib")
+    section = toggle_section(datasheet.write(found, values(), "x"))
+    rows = [line.split() for line in section.splitlines()
+            if line.startswith("``") and line.split()[1:2] in (["tt"], ["ss"])]
+    assert len(rows) == 6
+    assert [row[2:] for row in rows if row[0] == "``csl2cmos_x1``"] == [["not", "given"]] * 2
+    assert all(row[2].isdigit() for row in rows if row[0] != "``csl2cmos_x1``")
+    assert "The formula holds for ``csl_inv_x1`` and ``csl_buf_x2``." in " ".join(section.split())
+
+
+def test_withheld_rates_are_the_formula_of_the_output_transitions():
+    found = datasheet.load(ROOT / "lib")
+    section = " ".join(toggle_section(datasheet.write(found, values(), "x")).split())
+    for corner in ("tt", "ss"):
+        library = liberty.read(ROOT / "lib" / f"zolin_csl2cmos_{corner}.lib")
+        reference = liberty.read(ROOT / "lib" / f"zolin_{corner}.lib")
+        load = datasheet.verilog.rated_load(reference)
+        slew = datasheet.verilog.chain_slew(reference, load)
+        figures = datasheet.timing_figures(library, library.one("cell", "csl2cmos_x1"),
+                                           slew, load)
+        rate = datasheet.toggle_rate(1e-9 * figures["rise_transition"],
+                                     1e-9 * figures["fall_transition"])
+        assert f"{1e-6 * rate:.0f} MHz ({corner})" in section
+
+
+def test_library_without_csl2cmos_x1_fails(tmp_path):
+    for path in (ROOT / "lib").glob("*.lib"):
+        shutil.copy(path, tmp_path)
+    other = tmp_path / "zolin_csl2cmos_ss.lib"
+    other.write_text(other.read_text().replace("csl2cmos_x1", "csl2cmos_x9"))
+    with pytest.raises(DatasheetError):
+        datasheet.write(datasheet.load(tmp_path), values(), "x")
+
+
+def test_committed_datasheet_has_the_delay_and_rate_words():
+    text = " ".join((ROOT / "doc" / "datasheet.rst").read_text().split())
+    assert ("These are the tables' values at a straight input ramp. Driven by a real x1 "
+            "stage, ``csl_inv_x1``'s fall is longer and its rise shorter than listed") in text
+    assert ("``csl2cmos_x1``'s rate is set by its input branch, not by its output "
+            "transition.") in text
+    assert re.search(r"``csl2cmos_x1``\s+\w+\s+\d", toggle_section(
+        (ROOT / "doc" / "datasheet.rst").read_text())) is None
+
+
 def test_static_current_is_leakage_over_vdd():
     library = liberty.read(ROOT / "lib" / "zolin_tt.lib")
     cell = library.one("cell", "csl_inv_x1")

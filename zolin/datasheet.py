@@ -18,6 +18,11 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss")
 LIBRARIES = ("zolin_{corner}.lib", "zolin_csl2cmos_{corner}.lib")
 SINGLE_POLE_90 = math.log(10) / math.log(4)     # 0 to 90 % over 20 to 80 %
+# The cell whose rate is set by an inner node and not by its output
+# transition, so 1 / (2 t_90) does not give it: csl2cmos_x1's node N1 is
+# charged by one x1 current source (MP2 under MC2) into the gate of the
+# output inverter.
+NO_RATE = "csl2cmos_x1"
 WRITER = re.compile(r"written by zolin/characterise\.py \(make liberty\) at (commit \w+)")
 
 
@@ -184,9 +189,13 @@ def write(found, values, run):
               para("The delay of each logic cell is listed in the following table at "
                    "the rated load, the inputs of four x1 stages and 2 fF, and at the "
                    "input slew that an x1 stage gives at that load, both interpolated "
-                   f"in the tables of {liberty_run}. Rise and fall name the output's "
-                   "edge.")]
-    delay_rows, toggle_rows = [], []
+                   f"in the tables of {liberty_run}. These are the tables' values at a "
+                   "straight input ramp. Driven by a real x1 stage, ``csl_inv_x1``'s "
+                   "fall is longer and its rise shorter than listed (ZOLIN "
+                   "characterisation, Section 5), and ``csl2cmos_x1``'s delays also "
+                   "differ from the listed ones by more than a tenth. Rise and fall "
+                   "name the output's edge.")]
+    delay_rows, toggle_rows, rated, withheld = [], [], [], {}
     for corner in CORNERS:
         reference = next(library for _, library in found[corner]
                          if verilog.REFERENCE in [one.name for one in library.all("cell")])
@@ -201,18 +210,31 @@ def write(found, values, run):
                                f"{figures['rise_transition']:.3f}",
                                f"{figures['fall_transition']:.3f}"))
             rate = toggle_rate(1e-9 * figures["rise_transition"], 1e-9 * figures["fall_transition"])
-            toggle_rows.append((f"``{cell.name}``", corner, f"{1e-6 * rate:.0f}"))
+            if cell.name == NO_RATE:
+                withheld[corner] = rate
+                toggle_rows.append((f"``{cell.name}``", corner, "not given"))
+            else:
+                rated += [cell.name] if cell.name not in rated else []
+                toggle_rows.append((f"``{cell.name}``", corner, f"{1e-6 * rate:.0f}"))
     lines.append(grid(("cell", "corner", "load (fF)", "input slew (ns)", "rise (ns)",
                        "fall (ns)", "rise slew (ns)", "fall slew (ns)"), delay_rows))
 
+    if set(withheld) != set(CORNERS):
+        raise DatasheetError(f"{NO_RATE} is not a logic cell of every corner's libraries")
     lines += [title("5 Maximum toggle rate", "="),
               para("The maximum toggle rate is the rate of a square wave at which an "
                    "output loaded as in Section 4 still reaches 90 % of its swing in each "
                    "half period. It is taken as 1 / (2 t_90), with t_90 the time a "
                    "single-pole edge takes from its start to 90 % of its swing, "
                    f"{SINGLE_POLE_90:.3f} times the slower of the two 20 % to 80 % "
-                   "transitions of Section 4. The rates are listed in the following "
-                   f"table, from the transitions of {liberty_run}.")]
+                   "transitions of Section 4. The formula holds for "
+                   f"{' and '.join(f'``{name}``' for name in rated)}. ``{NO_RATE}``'s "
+                   "rate is set by its input branch, not by its output transition. At "
+                   f"{1e-6 * withheld['tt']:.0f} MHz (tt) and {1e-6 * withheld['ss']:.0f} "
+                   "MHz (ss), the rates that the formula gives from its output "
+                   "transitions, its output fails to reach 90 % of its swing, so no rate "
+                   "is given for it. The rates are listed in the following table, from "
+                   f"the transitions of {liberty_run}.")]
     lines.append(grid(("cell", "corner", "toggle rate (MHz)"), toggle_rows))
 
     # thresholds

@@ -27,8 +27,8 @@ takes its design values from zolin/design_values.toml, which the design
 procedure writes from the device parameters fitted to the kit's models
 (doc/model.rst), and the open items are listed in signoff/pending. The
 routed test block that uses every row cell is described in doc/block.rst.
-Area, levels, static current, delay and toggle rate of every cell are
-given in doc/datasheet.rst.
+Area, levels, static current and delay of every cell, and the toggle
+rate of csl_inv_x1 and csl_buf_x2, are given in doc/datasheet.rst.
 
 ## 2 Requirements
 
